@@ -1,0 +1,61 @@
+# ==============================================================================
+# Makefile
+# POISE build, tests and sign-off
+# ==============================================================================
+
+CELLS      := scan_core out_buffer bias
+XSCHEMRC   := xschem/xschemrc
+NETLIST_DIR := build/xschem
+PYTHON     ?= python3
+SIGNOFF    ?= signoff
+
+NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+.PHONY: all netlists test unit signoff demo records clean
+
+all: netlists cosim
+
+include scripts/logic.mk
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits non-zero after a good netlist too, so the file itself is
+# checked. Its top cell's .subckt and .ends lines come out commented, and
+# are restored here so that plain ngspice decks can include the file.
+$(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCHEMRC)
+	mkdir -p $(NETLIST_DIR)/raw
+	rm -f $(NETLIST_DIR)/raw/$*.spice
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(NETLIST_DIR)/raw $< > $(NETLIST_DIR)/raw/$*.log 2>&1 || true
+	grep -q '^\*\*\.subckt $* ' $(NETLIST_DIR)/raw/$*.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /,/^[^*]/ s/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		$(NETLIST_DIR)/raw/$*.spice > $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Demonstration
+# ------------------------------------------------------------------------------
+
+demo: all
+	$(SIGNOFF) sim signoff/poise.toml demo --corner tt
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,141 @@
+.. ==============================================================================
+.. design_review.rst
+.. Review of the POISE plan and its outcome
+.. ==============================================================================
+
+POISE design review
+===================
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and who were given only the specification and the plan. They worked cases
+by hand through headroom, range, stability and start-up at the worst corner,
+the sequencer's sequences and the CPU time of the longest run, and reported
+only faults that they could show. The plan was then fixed. No limit was eased.
+
+Before the review, single-device runs of the kit's models showed that
+pfet_01v8 cannot be the feedback element, because its source-gate voltage
+would put VLOG below ground at every usable line voltage. The feedback element
+is pfet_01v8_lvt.
+
+1 Findings
+----------
+
+The findings of the first review are listed below in order of severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - At ss_hot and 20 nA a slow OTA whose unity-gain frequency sits at the
+       line pole settles a 5 uA to 20 nA step in 10 to 13 us, against 12 us.
+     - blocking
+     - C_FF of about 0.2 pF from VLOG to SCAN adds a zero to the feedback
+       factor, so the OTA runs at a 0.5 uA tail with 70 degrees or more and
+       the step settles with the time constant C_FF / g_s. Feedback device
+       W/L about 200 at L 0.35 um, SCAN wiring at most 20 fF.
+     - settle bench, row settling, every corner
+   * - 2
+     - The OTA tail follows the bias resistor, so a tail sized at ss_hot is
+       1.3 times larger at ff_hot, where the margin of the slow-OTA design
+       falls to 48 to 50 degrees.
+     - serious
+     - With C_FF the margin rises with OTA speed, and the tail is checked at
+       both corners.
+     - loop bench, rows sense_margin_20n and sense_margin_5u
+   * - 3
+     - A level-shift sink under the tapped string sits below 0.11 V at
+       ss_cold and 5 uA, and below 0 V at code 0, so the shift current bends
+       VOUT.
+     - serious
+     - Force and sense tap trees. The shift current leaves at the selected tap
+       through its own tree, and VFB senses the tap through a tree that
+       carries no current, so the sink sits near VLOG at every code.
+     - logfit bench prints the sink's lowest drain voltage; row
+       log_conformity
+   * - 4
+     - With ITRIM open, slot 16 carries no current, VLOG rails, and slot 0 of
+       every frame starts from there.
+     - serious
+     - A keep-alive of 1 to 2 nA from the bias into position 16. Benches leave
+       ITRIM open with 1 pF of pad unless they drive it.
+     - frame bench judges slot 0 after the open slot
+   * - 5
+     - A reset released just before a clock edge, or an unsynchronised HOLD,
+       leaves two tokens that a reload-when-empty never clears.
+     - serious
+     - RST_N release and HOLD pass through two-flop synchronisers, and the
+       register reloads position 0 whenever it does not hold exactly one
+       token.
+     - sequencer bench deposits empty, two-token and unknown registers
+   * - 6
+     - A start-up bench that compares the supply current with its own final
+       value passes a bias that never starts.
+     - serious
+     - The reference is the bias current of a run in the same deck that
+       starts with every node at 0 V and the supply stepped, so the mirror
+       gates kick the core on. A bias that never starts reads as the whole
+       run.
+     - startup bench; planted fault with the start-up device disconnected
+   * - 7
+     - A 5-bit binary search stops on one side of 0.9 V and can leave a whole
+       step of error.
+     - serious
+     - The neighbouring code on the other side is probed and the nearer kept.
+     - trim search tests, including a crossing 0.5 mV below a code; row
+       trimmed_output
+   * - 8
+     - Planted faults aimed at the wrong rows would pass: a flat response has
+       no residual, and a well tied to VDD still gives a logarithmic VLOG.
+     - serious
+     - The line fit holds its slope between 40 and 160 mV a decade; the
+       select-polarity fault is aimed at crosstalk; the model fault is the
+       feedback device placed as pfet_01v8; the layout fault is caught by
+       LVS.
+     - the fault entries of the sign-off configuration
+   * - 9
+     - After a 27 C trim VOUT reaches 1.13 V at 85 C and 0.60 V at -20 C.
+     - minor
+     - VOUT range stated as 0.55 to 1.15 V, with a drift of about +3 mV/K.
+     - logfit bench prints VOUT at both ends
+   * - 10
+     - A single select inverter leaves both switches of a pair off during its
+       edge, and a 5 uA pixel then moves 25 mV per ns.
+     - minor
+     - Logical overlap from a local delay in each pair.
+     - steer_array block runs of both-gates-low time
+   * - 11
+     - The plan's CI time was understated.
+     - minor
+     - Stated as about 90 CPU minutes.
+     - the CI run's own time
+
+2 Second review
+---------------
+
+A second reading of the plan raised the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 12
+     - The frame bench took its static readings on position 16, which also
+       receives the 1 to 2 nA keep-alive, so a 20 nA reference read 2 to
+       4 mV low. A settled slot could then fail the 3 mV limit and an
+       unsettled one pass.
+     - serious
+     - The static readings are taken on position 2, which has no keep-alive,
+       with the scan held there by HOLD and that pixel's source stepped
+       through the sixteen frame currents. The 3 mV limit is kept.
+     - frame bench, rows frame_typical and frame

@@ -1,0 +1,261 @@
+# ==============================================================================
+# test_measure.py
+# Known answers for the bench measurements
+# ==============================================================================
+
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ------------------------------------------------------------------------------
+# Line fit
+# ------------------------------------------------------------------------------
+
+def log_points(slope, bend=None):
+    currents = [20e-9 * 10 ** (k / 8) for k in range(20)] + [5e-6]
+    volts = [0.9 + slope * math.log10(current / 100e-9) for current in currents]
+    if bend:
+        index, size = bend
+        volts[index] += size
+    return currents, volts
+
+
+def test_line_fit_straight_line_reads_zero():
+    residual, slope = measure.line_fit(*log_points(-0.080))
+    assert residual < 1e-9
+    assert slope == pytest.approx(-0.080)
+
+
+def test_line_fit_finds_one_bent_point():
+    residual, _ = measure.line_fit(*log_points(-0.080, bend=(20, 0.010)))
+    # a 10 mV step on one of 21 points leaves most of it as residual
+    assert 0.008 < residual < 0.010
+
+
+def test_line_fit_flat_response_reads_large():
+    currents, _ = log_points(-0.080)
+    residual, slope = measure.line_fit(currents, [0.9] * len(currents))
+    assert slope == pytest.approx(-0.040)
+    assert residual > 0.040
+
+
+def test_line_fit_rising_response_reads_large():
+    residual, slope = measure.line_fit(*log_points(+0.080))
+    assert slope == pytest.approx(-0.040)
+    assert residual > 0.10
+
+
+def test_line_fit_steep_response_is_held():
+    residual, slope = measure.line_fit(*log_points(-0.320))
+    assert slope == pytest.approx(-0.160)
+    assert residual > 0.15
+
+
+def test_line_fit_order_of_points_does_not_matter():
+    currents, volts = log_points(-0.080, bend=(3, -0.006))
+    forward = measure.line_fit(currents, volts)
+    backward = measure.line_fit(currents[::-1], volts[::-1])
+    assert forward == pytest.approx(backward)
+
+
+def test_line_fit_refuses_too_few_points():
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([1e-7, 1e-6], [0.9, 0.8])
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def exponential(tau, start, final, edge=1e-6, end=30e-6, step=10e-9):
+    times = [k * step for k in range(int(end / step) + 1)]
+    values = [start if t < edge else final + (start - final) * math.exp(-(t - edge) / tau) for t in times]
+    return times, values
+
+
+def test_settle_time_of_an_exponential():
+    times, values = exponential(2e-6, 0.7, 0.9)
+    # 200 mV into 3 mV is ln(66.7) time constants
+    expected = 2e-6 * math.log(0.2 / 3e-3)
+    assert measure.settle_time(times, values, 1e-6, 0.9, 3e-3) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_falling_and_rising_agree():
+    up = measure.settle_time(*exponential(2e-6, 0.7, 0.9), 1e-6, 0.9, 3e-3)
+    down = measure.settle_time(*exponential(2e-6, 1.1, 0.9), 1e-6, 0.9, 3e-3)
+    assert up == pytest.approx(down, rel=1e-6)
+
+
+def test_settle_time_double_tau_doubles():
+    one = measure.settle_time(*exponential(1e-6, 0.7, 0.9), 1e-6, 0.9, 3e-3)
+    two = measure.settle_time(*exponential(2e-6, 0.7, 0.9), 1e-6, 0.9, 3e-3)
+    assert two / one == pytest.approx(2.0, rel=0.02)
+
+
+def test_settle_time_never_settled_reads_whole_window():
+    times, values = exponential(50e-6, 0.7, 0.9)
+    assert measure.settle_time(times, values, 1e-6, 0.9, 3e-3) == pytest.approx(29e-6)
+
+
+def test_settle_time_late_excursion_counts():
+    times, values = exponential(1e-6, 0.7, 0.9)
+    values = [value + (0.01 if 20e-6 <= t < 21e-6 else 0) for t, value in zip(times, values)]
+    assert measure.settle_time(times, values, 1e-6, 0.9, 3e-3) > 19.9e-6
+
+
+def test_settle_window_outside_record_fails():
+    times, values = exponential(1e-6, 0.7, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 40e-6, 0.9, 3e-3)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def probe_runs(gain, source_impedance, load_impedance):
+    """Both Tian runs for a loop Vs = -gain v(x) behind source_impedance, load_impedance at x."""
+    total = 1 + gain + source_impedance / load_impedance
+    v1 = 1 / total
+    v2 = source_impedance / total
+    # ngspice's current of the probe source runs from x to the driving side
+    return (v1, -v1 / load_impedance), (v2, -(v2 / load_impedance - 1))
+
+
+def test_tian_gives_the_loop_gain_with_loading():
+    gain, zo, zi = 50, 3 + 1j, 7 - 2j
+    t = measure.tian(*probe_runs(gain, zo, zi))
+    assert t == pytest.approx(gain * zi / (zi + zo))
+
+
+def test_tian_sign_of_positive_feedback():
+    t = measure.tian(*probe_runs(-4, 1.0, 1e9))
+    assert t.real == pytest.approx(-4, rel=1e-6)
+
+
+def two_pole(frequency, dc=1000, first=1e3, second=1e6):
+    s = 1j * frequency
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequencies = [10 ** (k / 50) for k in range(0, 451)]
+    gains = [two_pole(f) for f in frequencies]
+    # unity near 0.786 MHz: phase -90 - atan(0.786) = -128.2 degrees
+    assert measure.phase_margin(frequencies, gains) == pytest.approx(51.8, abs=0.5)
+
+
+def test_phase_margin_through_tian_probe_data():
+    frequencies = [10 ** (k / 50) for k in range(0, 451)]
+    gains = []
+    for f in frequencies:
+        t = measure.tian(*probe_runs(two_pole(f, second=4e5), 2.0, 5.0 + 1e-9j))
+        gains.append(t)
+    # the loop is loaded by 5/(5+2) at every frequency
+    direct = [two_pole(f, second=4e5) * 5 / 7 for f in frequencies]
+    assert measure.phase_margin(frequencies, gains) == pytest.approx(measure.phase_margin(frequencies, direct), abs=0.01)
+
+
+def test_phase_margin_needs_gain_above_one():
+    frequencies = [10 ** (k / 10) for k in range(0, 40)]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequencies, [0.5 / (1 + 1j * f / 1e3) for f in frequencies])
+
+
+def test_phase_margin_needs_a_crossing():
+    frequencies = [10 ** (k / 10) for k in range(0, 40)]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequencies, [1e3 + 0j for f in frequencies])
+
+
+# ------------------------------------------------------------------------------
+# Frame
+# ------------------------------------------------------------------------------
+
+def frame_record(errors, slot=20e-6, step=0.1e-6):
+    """VOUT and FRAME over one frame that starts at 10 us, each slot offset by its error."""
+    statics = {20e-9 * (k + 1): 0.9 - 0.01 * k for k in range(len(errors))}
+    currents = list(statics)
+    times = [k * step for k in range(int((10e-6 + 17 * slot) / step) + 1)]
+    vout, frame = [], []
+    for t in times:
+        position = int((t - 10e-6) // slot) if t >= 10e-6 else -1
+        frame.append(1.8 if position == 0 else 0.0)
+        if 0 <= position < len(errors):
+            vout.append(statics[currents[position]] + errors[position])
+        else:
+            vout.append(0.9)
+    return times, vout, frame, currents, statics
+
+
+def test_frame_error_finds_the_worst_slot():
+    errors = [0.001 * (k % 3) for k in range(16)]
+    errors[11] = -0.0042
+    times, vout, frame, currents, statics = frame_record(errors)
+    found = measure.frame_error(times, vout, frame, currents, statics, 20e-6, 12e-6)
+    assert max(found) == pytest.approx(0.0042, abs=1e-9)
+    assert found.index(max(found)) == 11
+
+
+def test_frame_error_worst_first_or_last():
+    for worst in (0, 15):
+        errors = [0.0005] * 16
+        errors[worst] = 0.003
+        times, vout, frame, currents, statics = frame_record(errors)
+        found = measure.frame_error(times, vout, frame, currents, statics, 20e-6, 12e-6)
+        assert found.index(max(found)) == worst
+
+
+def test_frame_error_without_frame_pulse_fails():
+    times, vout, frame, currents, statics = frame_record([0.0] * 16)
+    with pytest.raises(measure.MeasureError):
+        measure.frame_error(times, vout, [0.0] * len(frame), currents, statics, 20e-6, 12e-6)
+
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+
+def test_read_print_table():
+    table = measure.read_table(os.path.join(CASES, "print_table.txt"))
+    assert table["current"] == [2e-08, 1e-07, 5e-06]
+    assert table["vout"] == [0.95, 0.9, 0.75]
+
+
+def test_read_wrdata_file():
+    table = measure.read_table(os.path.join(CASES, "wrdata_table.txt"))
+    assert table["time"][-1] == pytest.approx(2e-6)
+    assert table["v(vout)"][1] == pytest.approx(0.81)
+
+
+def test_missing_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "no_such_file.txt"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "garbled_table.txt"))
+
+
+def test_empty_table_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "empty_table.txt"))
+
+
+def test_bench_without_its_file_exits_non_zero(tmp_path):
+    assert measure.main(["logfit", str(tmp_path)]) == 1
+
+
+def test_column_named_twice_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "twice_named_table.txt"))

@@ -1,0 +1,7 @@
+# ==============================================================================
+# xschemrc
+# POISE symbol path over the SKY130 set-up
+# ==============================================================================
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
