@@ -10,6 +10,7 @@ POISE startup bench
 .param vdd=1.8
 .param ramp=10u
 .param kick=0
+.param kick_cascode=0
 .option method=gear
 
 * supplies and pins
@@ -50,8 +51,8 @@ Xbias VDD 0 IAMP IBIAS ISHIFT ITRIM bias
 * buffer bias line, a 1:1 copy of the bias core current
 VCORE IBUF IBIAS 0
 
-* core node, 0 V for the ramps and set for the kicked reference
-.ic v(xbias.n1)={kick}
+* core nodes, 0 V for the ramps and set for the kicked reference
+.ic v(xbias.n1)={kick} v(xbias.vcn)={kick_cascode}
 
 .control
 set wr_singlescale
@@ -71,9 +72,10 @@ let icore = i(vcore)
 let ramp_end = icore * 0 + 1e-3
 wrdata startup_slow.txt icore ramp_end
 
-* reference, supply up at once with the core node started at 0.5 V
+* reference, supply up at once with the core nodes started near their levels
 alterparam ramp=1n
 alterparam kick=0.5
+alterparam kick_cascode=1.1
 reset
 tran 20n 40u uic
 let icore = i(vcore)

@@ -121,6 +121,24 @@ def settle_time(times, values, start, final, tolerance, end=None):
     return t0 + share * (t1 - t0) - start
 
 
+def both_below(times, first, second, threshold, start, end):
+    """Time within [start, end] during which both records lie below the threshold."""
+    total = 0.0
+    for index in range(1, len(times)):
+        t0, t1 = max(times[index - 1], start), min(times[index], end)
+        if t1 <= t0:
+            continue
+        # split the interval finely enough to follow two crossings inside it
+        steps = 20
+        for part in range(steps):
+            a = t0 + (t1 - t0) * part / steps
+            b = t0 + (t1 - t0) * (part + 1) / steps
+            middle = 0.5 * (a + b)
+            if value_at(times, first, middle) < threshold and value_at(times, second, middle) < threshold:
+                total += b - a
+    return total
+
+
 def value_at(times, values, time):
     """Linear interpolation of a record at one time."""
     if not times or time < times[0] or time > times[-1]:
@@ -316,6 +334,15 @@ def bench_settle(folder):
         figures[f"{step}_us"] = time * 1e6
         worst = max(worst, time)
     figures["settle_us"] = worst * 1e6
+
+    # make-before-break on pair 2, both gates below 1.4 V around each select edge
+    scan_gate, line_gate = column(table, "v(xdut.xcore.xsteer.gs2)"), column(table, "v(xdut.xcore.xsteer.gr2)")
+    selects = column(table, "v(sel2)")
+    for name, edges in (("both_low_rise_ns", rising_edges(times, selects, 0.9)),
+                        ("both_low_fall_ns", falling_edges(times, selects, 0.9))):
+        if not edges:
+            raise MeasureError(f"no {name[9:13]} edge of SEL2")
+        figures[name] = both_below(times, scan_gate, line_gate, 1.4, edges[0] - 50e-9, edges[0] + 200e-9) * 1e9
     return figures
 
 

@@ -259,3 +259,28 @@ def test_bench_without_its_file_exits_non_zero(tmp_path):
 def test_column_named_twice_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_table(os.path.join(CASES, "twice_named_table.txt"))
+
+
+# ------------------------------------------------------------------------------
+# Make-before-break
+# ------------------------------------------------------------------------------
+
+def ramp(start, stop, t_start, t_stop):
+    return lambda t: start if t <= t_start else stop if t >= t_stop else start + (stop - start) * (t - t_start) / (t_stop - t_start)
+
+
+def test_both_below_finds_a_gap():
+    times = [k * 0.1e-9 for k in range(1001)]
+    # the refline gate passes 1.4 V falling at 15.44 ns and the scan gate rising at 21.56 ns
+    scan = [ramp(0.0, 1.8, 20e-9, 22e-9)(t) for t in times]
+    line = [ramp(1.8, 0.0, 15e-9, 17e-9)(t) for t in times]
+    gap = measure.both_below(times, scan, line, 1.4, 0, 100e-9)
+    assert gap == pytest.approx(6.11e-9, abs=0.02e-9)
+    assert measure.both_below(times, line, scan, 1.4, 0, 100e-9) == pytest.approx(gap)
+
+
+def test_both_below_is_zero_with_overlap():
+    times = [k * 0.1e-9 for k in range(1001)]
+    scan = [ramp(0.0, 1.8, 10e-9, 12e-9)(t) for t in times]
+    line = [ramp(1.8, 0.0, 15e-9, 17e-9)(t) for t in times]
+    assert measure.both_below(times, scan, line, 1.4, 0, 100e-9) == 0.0

@@ -131,89 +131,95 @@ C {devices/lab_pin.sym} 1020 -70 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l80 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l81 sig_type=std_logic lab=VSS}
 T {pulls the mirror gate down until the core runs} 1050 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 50 0 0 {name=M7B L=1 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 20 0 0 {name=l82 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1020 80 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 50 0 0 {name=l84 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1020 50 0 0 {name=l85 sig_type=std_logic lab=VSS}
+T {opens the pfet cascodes until the core runs} 1050 40 0 0 0.2 0.2 {}
 T {outputs} 1300 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M8 L=4 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l82 sig_type=std_logic lab=IAMP}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l84 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l86 sig_type=std_logic lab=IAMP}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l88 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {half of M1, 0.5 uA for the sense OTA} 1450 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M9 L=4 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l86 sig_type=std_logic lab=IBUF}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l88 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -30 0 0 {name=l90 sig_type=std_logic lab=IBUF}
+C {devices/lab_pin.sym} 1720 30 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l92 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1720 0 0 0 {name=l93 sig_type=std_logic lab=VSS}
 T {equal to M1, 1 uA for the buffer} 1750 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M10 L=2 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -430 0 0 {name=l90 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 -370 0 0 {name=l91 sig_type=std_logic lab=X10}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l92 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1420 -400 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 -430 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 -370 0 0 {name=l95 sig_type=std_logic lab=X10}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l96 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 1420 -400 0 0 {name=l97 sig_type=std_logic lab=VDD}
 T {equal to M3, 1 uA PTAT for the level shift} 1450 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M10C L=1 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -330 0 0 {name=l94 sig_type=std_logic lab=X10}
-C {devices/lab_pin.sym} 1420 -270 0 0 {name=l95 sig_type=std_logic lab=ISHIFT}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l96 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1420 -300 0 0 {name=l97 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 -330 0 0 {name=l98 sig_type=std_logic lab=X10}
+C {devices/lab_pin.sym} 1420 -270 0 0 {name=l99 sig_type=std_logic lab=ISHIFT}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l100 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=l101 sig_type=std_logic lab=VDD}
 T {cascode, keeps the shift within 4% a volt} 1450 -310 0 0 0.2 0.2 {}
 T {keep-alive into position 16, KEEPN long devices for 1 to 2 nA} 2000 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -450 0 0 {name=M11 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -480 0 0 {name=l98 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 -420 0 0 {name=l99 sig_type=std_logic lab=K9}
-C {devices/lab_pin.sym} 2080 -450 0 0 {name=l100 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 -450 0 0 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -480 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -420 0 0 {name=l103 sig_type=std_logic lab=K9}
+C {devices/lab_pin.sym} 2080 -450 0 0 {name=l104 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 -450 0 0 {name=l105 sig_type=std_logic lab=VDD}
 T {} 2150 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -380 0 0 {name=M12 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -410 0 0 {name=l102 sig_type=std_logic lab=K9}
-C {devices/lab_pin.sym} 2120 -350 0 0 {name=l103 sig_type=std_logic lab=K8}
-C {devices/lab_pin.sym} 2080 -380 0 0 {name=l104 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 -380 0 0 {name=l105 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -410 0 0 {name=l106 sig_type=std_logic lab=K9}
+C {devices/lab_pin.sym} 2120 -350 0 0 {name=l107 sig_type=std_logic lab=K8}
+C {devices/lab_pin.sym} 2080 -380 0 0 {name=l108 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 -380 0 0 {name=l109 sig_type=std_logic lab=VDD}
 T {} 2150 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -310 0 0 {name=M13 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -340 0 0 {name=l106 sig_type=std_logic lab=K8}
-C {devices/lab_pin.sym} 2120 -280 0 0 {name=l107 sig_type=std_logic lab=K7}
-C {devices/lab_pin.sym} 2080 -310 0 0 {name=l108 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 -310 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -340 0 0 {name=l110 sig_type=std_logic lab=K8}
+C {devices/lab_pin.sym} 2120 -280 0 0 {name=l111 sig_type=std_logic lab=K7}
+C {devices/lab_pin.sym} 2080 -310 0 0 {name=l112 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 -310 0 0 {name=l113 sig_type=std_logic lab=VDD}
 T {} 2150 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -240 0 0 {name=M14 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -270 0 0 {name=l110 sig_type=std_logic lab=K7}
-C {devices/lab_pin.sym} 2120 -210 0 0 {name=l111 sig_type=std_logic lab=K6}
-C {devices/lab_pin.sym} 2080 -240 0 0 {name=l112 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 -240 0 0 {name=l113 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -270 0 0 {name=l114 sig_type=std_logic lab=K7}
+C {devices/lab_pin.sym} 2120 -210 0 0 {name=l115 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} 2080 -240 0 0 {name=l116 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 -240 0 0 {name=l117 sig_type=std_logic lab=VDD}
 T {} 2150 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -170 0 0 {name=M15 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -200 0 0 {name=l114 sig_type=std_logic lab=K6}
-C {devices/lab_pin.sym} 2120 -140 0 0 {name=l115 sig_type=std_logic lab=K5}
-C {devices/lab_pin.sym} 2080 -170 0 0 {name=l116 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 -170 0 0 {name=l117 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -200 0 0 {name=l118 sig_type=std_logic lab=K6}
+C {devices/lab_pin.sym} 2120 -140 0 0 {name=l119 sig_type=std_logic lab=K5}
+C {devices/lab_pin.sym} 2080 -170 0 0 {name=l120 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 -170 0 0 {name=l121 sig_type=std_logic lab=VDD}
 T {} 2150 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=M16 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -130 0 0 {name=l118 sig_type=std_logic lab=K5}
-C {devices/lab_pin.sym} 2120 -70 0 0 {name=l119 sig_type=std_logic lab=K4}
-C {devices/lab_pin.sym} 2080 -100 0 0 {name=l120 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 -100 0 0 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -130 0 0 {name=l122 sig_type=std_logic lab=K5}
+C {devices/lab_pin.sym} 2120 -70 0 0 {name=l123 sig_type=std_logic lab=K4}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l124 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 -100 0 0 {name=l125 sig_type=std_logic lab=VDD}
 T {} 2150 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -30 0 0 {name=M17 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -60 0 0 {name=l122 sig_type=std_logic lab=K4}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l123 sig_type=std_logic lab=K3}
-C {devices/lab_pin.sym} 2080 -30 0 0 {name=l124 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l125 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -60 0 0 {name=l126 sig_type=std_logic lab=K4}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l127 sig_type=std_logic lab=K3}
+C {devices/lab_pin.sym} 2080 -30 0 0 {name=l128 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l129 sig_type=std_logic lab=VDD}
 T {} 2150 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 40 0 0 {name=M18 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 10 0 0 {name=l126 sig_type=std_logic lab=K3}
-C {devices/lab_pin.sym} 2120 70 0 0 {name=l127 sig_type=std_logic lab=K2}
-C {devices/lab_pin.sym} 2080 40 0 0 {name=l128 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 40 0 0 {name=l129 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 10 0 0 {name=l130 sig_type=std_logic lab=K3}
+C {devices/lab_pin.sym} 2120 70 0 0 {name=l131 sig_type=std_logic lab=K2}
+C {devices/lab_pin.sym} 2080 40 0 0 {name=l132 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 40 0 0 {name=l133 sig_type=std_logic lab=VDD}
 T {} 2150 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 110 0 0 {name=M19 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 80 0 0 {name=l130 sig_type=std_logic lab=K2}
-C {devices/lab_pin.sym} 2120 140 0 0 {name=l131 sig_type=std_logic lab=K1}
-C {devices/lab_pin.sym} 2080 110 0 0 {name=l132 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 110 0 0 {name=l133 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 80 0 0 {name=l134 sig_type=std_logic lab=K2}
+C {devices/lab_pin.sym} 2120 140 0 0 {name=l135 sig_type=std_logic lab=K1}
+C {devices/lab_pin.sym} 2080 110 0 0 {name=l136 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 110 0 0 {name=l137 sig_type=std_logic lab=VDD}
 T {} 2150 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 180 0 0 {name=M20 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 150 0 0 {name=l134 sig_type=std_logic lab=K1}
-C {devices/lab_pin.sym} 2120 210 0 0 {name=l135 sig_type=std_logic lab=KEEP}
-C {devices/lab_pin.sym} 2080 180 0 0 {name=l136 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 2120 180 0 0 {name=l137 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 150 0 0 {name=l138 sig_type=std_logic lab=K1}
+C {devices/lab_pin.sym} 2120 210 0 0 {name=l139 sig_type=std_logic lab=KEEP}
+C {devices/lab_pin.sym} 2080 180 0 0 {name=l140 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 2120 180 0 0 {name=l141 sig_type=std_logic lab=VDD}
 T {} 2150 170 0 0 0.2 0.2 {}
