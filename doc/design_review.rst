@@ -1,16 +1,16 @@
 .. ==============================================================================
 .. design_review.rst
-.. Review of the POISE plan and its outcome
+.. Review of the POISE architecture and its outcome
 .. ==============================================================================
 
 POISE design review
 ===================
 
-The plan was reviewed before any design work by reviewers who had no part in
-it and who were given only the specification and the plan. They worked cases
+The POISE architecture was reviewed before any design work by reviewers who
+had no part in it and were given only the specification and the architecture. They worked cases
 by hand through headroom, range, stability and start-up at the worst corner,
 the sequencer's sequences and the CPU time of the longest run, and reported
-only faults that they could show. The plan was then fixed. No limit was eased.
+only faults that they could show. The architecture was then fixed. No limit was eased.
 
 Before the review, single-device runs of the kit's models showed that
 pfet_01v8 cannot be the feedback element, because its source-gate voltage
@@ -110,7 +110,7 @@ The findings of the first review are listed below in order of severity.
      - Logical overlap from a local delay in each pair.
      - steer_array block runs of both-gates-low time
    * - 11
-     - The plan's CI time was understated.
+     - The CI time of the architecture was understated.
      - minor
      - Stated as about 90 CPU minutes.
      - the CI run's own time
@@ -118,7 +118,7 @@ The findings of the first review are listed below in order of severity.
 2 Second review
 ---------------
 
-A second reading of the plan raised the case below.
+A second reading of the architecture raised the case below.
 
 .. list-table::
    :header-rows: 1

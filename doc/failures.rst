@@ -7,7 +7,7 @@ POISE design failures
 =====================
 
 Each failure below was met in simulation while the first whole circuit was
-built at the typical corner. Figures are from scratch block decks unless a
+built at the typical corner. Figures are from block decks run outside sign-off unless a
 sign-off bench is named.
 
 1 Scan core

@@ -388,6 +388,7 @@ def bench_demo(folder):
     slot, sample = column(static, "slot")[0], column(static, "sample")[0]
     figures = {}
     for position, current in enumerate(column(static, "current")):
+        figures[f"pixel{position}_na"] = current * 1e9
         figures[f"pixel{position}_v"] = value_at(times, vout, edges[-1] + position * slot + sample)
     return figures
 

@@ -46,7 +46,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 - The feedback element is pfet_01v8_lvt, not pfet_01v8. With its source and well tied, pfet_01v8 needs 0.46 to 1.00 V of source-gate voltage between 20 nA and 5 uA over corners, which would put VLOG below ground at any line voltage that an nfet_01v8 switch passes at 1.62 V. The low-threshold device has the same oxide, well and connection.
 - The sense OTA runs about twenty times faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 65 degrees of margin, and a 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
-- The trim range is -143 to +134 mV about code 16 in 8.93 mV steps. The specification asks for at least plus or minus 120 mV, which is met. The plan's plus or minus 140 mV in steps of at most 9 mV cannot be met upwards, since only 15 steps lie above code 16.
+- The trim range is -143 to +134 mV about code 16 in 8.93 mV steps. The specification asks for at least plus or minus 120 mV, which is met. The plus or minus 140 mV in steps of at most 9 mV of the POISE architecture, section 5, cannot be met upwards, since only 15 steps lie above code 16.
 
 ## 5 Layout of the project
 
