@@ -96,6 +96,16 @@ sign-off bench is named.
    starts at 0.5 V in that run, which kicks the core on with or without the
    start-up device.
 
+3.3 Cascoded bias did not start
+   After the cascodes went in, the startup bench read 30 us, the whole
+   window, at every corner in a full sign-off run. The pfet cascodes take
+   their gate from a branch that only conducts once the core runs, so the
+   start-up device pulled the mirror gate down behind closed cascodes. A
+   second start-up device, M7B, now pulls the cascode gate low while the
+   core is off, and the bias starts within 2.3 us at every corner. The
+   kicked reference run also sets the nfet cascode gate, since starting N1
+   alone no longer turned the core on.
+
 4 Benches
 ---------
 

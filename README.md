@@ -29,7 +29,31 @@ The schematics are drawn by the scripts in xschem/draw/, and a unit test checks 
 
 ## 2 Results
 
-RESULTS
+The table below holds every row of the specification with its figure at each corner. The figures come from `make test` (`signoff run signoff/poise.toml`) on commit 06cb1cd, run on 2026-12-19 on 8 cores in 13 minutes, and all of them are simulated on the schematic netlists (junction areas and estimated wire loads, no extraction yet). The verdict of that run was SIGNOFF OPEN: every row that is built is met, and the rows of parts not yet built stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
+|---|---|---|---|---|---|---|---|
+| Settling, 5 uA to 20 nA and back, to 3 mV (us) | at most 12 | 2.80 | 2.99 | 3.45 | 2.64 | met | schematic |
+| Settling, stretch (us) | at most 8 | 2.80 | 2.99 | 3.45 | 2.64 | met | schematic |
+| Log conformity, 20 nA to 5 uA (mV) | at most 6 | 4.34 | 5.12 | 3.94 | 3.99 | met | schematic |
+| Crosstalk at 85 C (mV) | at most 4 | below 0.001 | | below 0.001 | below 0.001 | met | schematic |
+| Crosstalk, stretch (mV) | at most 2 | below 0.001 | | below 0.001 | below 0.001 | met | schematic |
+| Output at 100 nA after trim, 27 C, 1.62 and 1.98 V, 8 mismatch samples (mV) | at most 8 | 2.71 | 3.99 | | 6.85 | met | schematic |
+| Output at 100 nA before trim, same runs (mV) | printed | -14.5 to 32.6 | -113.2 to -66.7 | | 84.8 to 132.7 | printed | schematic |
+| Supply current while scanning (uA) | at most 120 | 19.6 | | | | met | schematic |
+| Sense-loop phase margin at 20 nA (deg) | at least 50 | 72.2 | 65.7 | 74.3 | 77.4 | met | schematic |
+| Sense-loop phase margin at 5 uA (deg) | at least 50 | 70.5 | 74.0 | 69.8 | 66.7 | met | schematic |
+| Buffer phase margin into 3 pF (deg) | at least 55 | 61.8 | 62.7 | 63.3 | 58.5 | met | schematic |
+| Bias start-up after a supply ramp (us) | at most 20 | 0.36 | 1.65 | 2.21 | 0.00 | met | schematic |
+| Scanned frame against held pixels, typical (mV) | at most 3 | below 0.001 | | | | met | schematic |
+| Scanned frame against held pixels (mV) | at most 3 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met | schematic |
+| Model against transistors (mV) | at most 8 | | | | | pending, model not built | model |
+| Sequencer bench, failed checks | 0 | 0 | | | | met | RTL |
+| Sequencer outputs unknown after reset | 0 | | | | | pending, reset test not built | RTL |
+| Routed sequencer violations | 0 | | | | | pending, flow not built | layout |
+| Setup and hold slack of the sequencer (ns) | at least 0 | | | | | pending, flow not built | layout |
+
+The extracted rows (settling, log conformity and crosstalk after layout) wait for the drawing of `scan_core`. The frame error is far below the limit because every slot has settled to well under 1 uV by its 12 us reading. The trim search holds the output within 4.5 mV at 1.8 V, and the rest of the trimmed error is the supply change to 1.62 or 1.98 V with mismatch. A bias with its start-up device disconnected and a steering array with its select polarity swapped are planted as faults, and the run caught both: the faulted bias read 30 us, the whole window, at every corner, and the faulted array 305.8 to 308.6 mV of crosstalk.
 
 ## 3 Use
 
