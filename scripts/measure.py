@@ -304,14 +304,19 @@ def bench_supply(folder):
 
 
 def _mean(times, values, start, stop):
+    """Time average of a record between start and stop, by the trapezoidal rule."""
+    if stop <= start:
+        raise MeasureError("an empty averaging window")
     area = 0.0
     for index in range(1, len(times)):
-        t0, t1 = max(times[index - 1], start), min(times[index], stop)
-        if t1 <= t0:
+        t0, t1 = times[index - 1], times[index]
+        a, b = max(t0, start), min(t1, stop)
+        if b <= a:
             continue
-        v0 = value_at(times, values, t0)
-        v1 = value_at(times, values, t1)
-        area += 0.5 * (v0 + v1) * (t1 - t0)
+        slope = (values[index] - values[index - 1]) / (t1 - t0)
+        v0 = values[index - 1] + slope * (a - t0)
+        v1 = values[index - 1] + slope * (b - t0)
+        area += 0.5 * (v0 + v1) * (b - a)
     return area / (stop - start)
 
 

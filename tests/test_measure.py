@@ -284,3 +284,16 @@ def test_both_below_is_zero_with_overlap():
     scan = [ramp(0.0, 1.8, 10e-9, 12e-9)(t) for t in times]
     line = [ramp(1.8, 0.0, 15e-9, 17e-9)(t) for t in times]
     assert measure.both_below(times, scan, line, 1.4, 0, 100e-9) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------------------
+
+def test_mean_of_a_square_wave_between_edges():
+    times = [k * 1e-6 for k in range(101)]
+    # 30 uA for the first quarter of each 20 us period, 10 uA otherwise: mean 15 uA
+    values = [30e-6 if (t % 20e-6) < 5e-6 - 1e-12 else 10e-6 for t in times]
+    mean = measure._mean(times, values, 20e-6, 80e-6)
+    assert mean == pytest.approx(15e-6, rel=0.1)
+    assert measure._mean(times, [2 * value for value in values], 20e-6, 80e-6) == pytest.approx(2 * mean)
