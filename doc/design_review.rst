@@ -108,7 +108,7 @@ The findings of the first review are listed below in order of severity.
        edge, and a 5 uA pixel then moves 25 mV per ns.
      - minor
      - Logical overlap from a local delay in each pair.
-     - steer_array block runs of both-gates-low time
+     - settle bench prints the time both gates of pair 2 sit below 1.4 V on each edge
    * - 11
      - The CI time of the architecture was understated.
      - minor

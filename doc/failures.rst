@@ -7,8 +7,11 @@ POISE design failures
 =====================
 
 Each failure below was met in simulation while the first whole circuit was
-built at the typical corner. Figures are from block decks run outside sign-off unless a
-sign-off bench is named.
+built at the typical corner. Where a sign-off bench is named, the figure is
+from `signoff sim signoff/poise.toml BENCH` on the schematic at the corner
+given, run on the design as it stood before the fix (the fix then went into
+commits ac2755a to eb58a96). The other figures are from block decks run at tt
+outside sign-off, which are not kept in the project.
 
 1 Scan core
 -----------

@@ -122,21 +122,34 @@ def settle_time(times, values, start, final, tolerance, end=None):
 
 
 def both_below(times, first, second, threshold, start, end):
-    """Time within [start, end] during which both records lie below the threshold."""
+    """Time within [start, end] during which both records lie below the threshold.
+
+    Both records share the time axis and are linear between samples.
+    """
     total = 0.0
     for index in range(1, len(times)):
-        t0, t1 = max(times[index - 1], start), min(times[index], end)
-        if t1 <= t0:
+        t0, t1 = times[index - 1], times[index]
+        low, high = max(t0, start), min(t1, end)
+        if high <= low:
             continue
-        # split the interval finely enough to follow two crossings inside it
-        steps = 20
-        for part in range(steps):
-            a = t0 + (t1 - t0) * part / steps
-            b = t0 + (t1 - t0) * (part + 1) / steps
-            middle = 0.5 * (a + b)
-            if value_at(times, first, middle) < threshold and value_at(times, second, middle) < threshold:
-                total += b - a
+        for record in (first, second):
+            below = _below_span(t0, t1, record[index - 1], record[index], threshold)
+            if below is None:
+                break
+            low, high = max(low, below[0]), min(high, below[1])
+        else:
+            total += max(0.0, high - low)
     return total
+
+
+def _below_span(t0, t1, v0, v1, threshold):
+    """The part of [t0, t1] where a straight segment from v0 to v1 lies below the threshold."""
+    if v0 < threshold and v1 < threshold:
+        return t0, t1
+    if v0 >= threshold and v1 >= threshold:
+        return None
+    crossing = t0 + (threshold - v0) / (v1 - v0) * (t1 - t0)
+    return (t0, crossing) if v0 < threshold else (crossing, t1)
 
 
 def value_at(times, values, time):
@@ -343,11 +356,10 @@ def bench_settle(folder):
     # make-before-break on pair 2, both gates below 1.4 V around each select edge
     scan_gate, line_gate = column(table, "v(xdut.xcore.xsteer.gs2)"), column(table, "v(xdut.xcore.xsteer.gr2)")
     selects = column(table, "v(sel2)")
-    for name, edges in (("both_low_rise_ns", rising_edges(times, selects, 0.9)),
-                        ("both_low_fall_ns", falling_edges(times, selects, 0.9))):
+    for edge, edges in (("rise", rising_edges(times, selects, 0.9)), ("fall", falling_edges(times, selects, 0.9))):
         if not edges:
-            raise MeasureError(f"no {name[9:13]} edge of SEL2")
-        figures[name] = both_below(times, scan_gate, line_gate, 1.4, edges[0] - 50e-9, edges[0] + 200e-9) * 1e9
+            raise MeasureError(f"no {edge} edge of SEL2")
+        figures[f"both_low_{edge}_ns"] = both_below(times, scan_gate, line_gate, 1.4, edges[0] - 50e-9, edges[0] + 200e-9) * 1e9
     return figures
 
 

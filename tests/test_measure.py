@@ -297,3 +297,10 @@ def test_mean_of_a_square_wave_between_edges():
     mean = measure._mean(times, values, 20e-6, 80e-6)
     assert mean == pytest.approx(15e-6, rel=0.1)
     assert measure._mean(times, [2 * value for value in values], 20e-6, 80e-6) == pytest.approx(2 * mean)
+
+
+def test_both_below_inside_one_coarse_interval():
+    # one 10 ns interval: the first record is below 1.4 V after 2 ns, the second before 7 ns
+    times = [0.0, 10e-9]
+    gap = measure.both_below(times, [1.8, 0.0], [0.0, 2.0], 1.4, 0, 10e-9)
+    assert gap == pytest.approx((7e-9) - (10e-9 * 0.4 / 1.8), rel=1e-6)

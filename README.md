@@ -21,7 +21,7 @@ The blocks are listed below.
 | `log_amp` | xschem/log_amp.sch | pfet-input single-stage OTA, pfet_01v8_lvt feedback device in its own n-well, C_FF on cap_mim_m3_1 |
 | `scan_core` | xschem/scan_core.sch | `steer_array` and `log_amp` with wire estimates, the cell to be drawn |
 | `out_buffer` | xschem/out_buffer.sch | two-stage Miller OTA follower into 3 pF, 5-bit res_high_po level shift with force and sense tap trees |
-| `bias` | xschem/bias.sch | weak-inversion beta multiplier with cascodes and start-up, keep-alive of 1.5 to 2 nA into position 16 |
+| `bias` | xschem/bias.sch | weak-inversion beta multiplier with cascodes and start-up, keep-alive of 1 to 2 nA into position 16 |
 | `poise` | spice/poise.spice | top level joining the three leaf cells |
 | `scan_sequencer` | rtl/scan_sequencer.sv | one-hot token over 17 positions, reload, synchronised reset release and HOLD |
 
