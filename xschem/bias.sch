@@ -8,7 +8,6 @@ T {=============================================================================
 bias.sch
 Weak-inversion beta multiplier with start-up
 ==============================================================================} -400 -700 0 0 0.3 0.3 {}
-T {Drawn by xschem/draw/bias.py, edit there} -400 -560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -350 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -350 -360 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -350 -320 0 0 {name=p3 lab=IAMP}

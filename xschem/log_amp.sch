@@ -9,7 +9,6 @@ T {==============================================
 log_amp.sch
 Logarithmic sense amplifier at virtual ground
 ==============================================} -40 -260 0 0 0.4 0.4 {}
-T {Drawn by xschem/draw/scan_core.py, edit there} -40 -140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/lab_pin.sym} -300 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p3 lab=VSS}

@@ -8,7 +8,6 @@ T {==================================================
 out_buffer.sch
 Output buffer with trimmed level shift
 ==================================================} -1400 -1060 0 0 0.3 0.3 {}
-T {Drawn by xschem/draw/out_buffer.py, edit there} -1400 -900 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1380 -820 0 1 {name=p0 lab=VDD}
 C {devices/iopin.sym} -1380 -780 0 1 {name=p1 lab=VSS}
 C {devices/iopin.sym} -1380 -740 0 1 {name=p2 lab=VIN}

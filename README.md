@@ -25,7 +25,7 @@ The blocks are listed below.
 | `poise` | spice/poise.spice | top level joining the three leaf cells |
 | `scan_sequencer` | rtl/scan_sequencer.sv | one-hot token over 17 positions, reload, synchronised reset release and HOLD |
 
-The schematics are drawn by the scripts in xschem/draw/, and a unit test checks that each committed schematic is its script's output.
+The schematics are the sources and are edited in xschem.
 
 ## 2 Results
 
@@ -76,7 +76,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, symbols and their drawing scripts |
+| xschem/ | leaf schematics and symbols |
 | spice/ | the top level |
 | rtl/, tb/ | the sequencer, its d_cosim wrapper and its self-checking testbench |
 | bench/ | ngspice testbenches, the pixel model and the bench fixtures |
