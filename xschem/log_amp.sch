@@ -146,9 +146,9 @@ C {devices/lab_pin.sym} 520 520 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {matches the diode} 590 500 0 0 0.2 0.2 {layer=4}
 T {feedback} 900 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MFB
-W=175
+W=350
 L=0.35
-nf=25
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -163,15 +163,16 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l39 sig_type=std_logic lab=VLOG}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l40 sig_type=std_logic lab=SCAN}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l42 sig_type=std_logic lab=SCAN}
-T {own n-well on SCAN. W/L 200.
-LVT keeps VLOG above the
-OTA output floor} 990 -20 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CFF model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {own n-well on SCAN. W/L 1000
+keeps 5 uA in weak inversion
+(log conformity). LVT keeps VLOG
+above the OTA output floor} 990 -20 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CFF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 170 0 1 {name=l43 sig_type=std_logic lab=SCAN}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l44 sig_type=std_logic lab=VLOG}
-T {top plate on SCAN. With about
-70 fF of feedback gate it makes
-C_FF of 0.2 pF} 960 190 0 0 0.2 0.2 {layer=4}
+T {top plate on SCAN. The feedback
+gate carries most of C_FF; this
+plate sets the rest} 960 190 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 700 0 0 {name=CC model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 670 0 1 {name=l45 sig_type=std_logic lab=OTAOUT}
 C {devices/lab_pin.sym} 500 730 0 1 {name=l46 sig_type=std_logic lab=VSS}
