@@ -54,6 +54,27 @@ outside sign-off, which are not kept in the project.
    settle bench), but the pixel does swing on this edge. A class-AB OTA
    output would remove it; it is not built yet.
 
+1.7 Log conformity margin at ss_cold
+   The logfit bench read 5.12 mV at ss_cold (limit 6 mV), and an earlier
+   schematic run at ff, -20 C and 1.62 V read 5.43 mV. The local slope grew
+   from 73 to 98 mV a decade across the range, so the feedback device was
+   still leaving weak inversion towards 5 uA. At W/L 1000 (350/0.35 um in
+   50 fingers) the same bench reads 3.72 mV at ss_cold and 3.12 mV at tt.
+   The wider gate adds to C_FF, so the MIM part was cut from 6 x 6 to
+   4 x 4 um; settling at ss_hot then reads 4.27 us against 3.45 us before,
+   and the sense-loop margins stay at 64 degrees or more (loop bench at tt,
+   ss_cold and ff_hot). Runs: `signoff sim signoff/poise.toml logfit`,
+   `settle` and `loop` on the schematic, commit 3d4b850.
+
+1.8 Faster sense OTA against the up-step excursion (not kept)
+   A tail of three times the bias current (MT at W 12 um) lowered the SCAN
+   peak on the 20 nA to 5 uA step from 0.97 to 0.90 V and the wrong-way
+   VOUT excursion from 106 to 49 mV at tt, but the sense-loop margin at
+   5 uA fell from 64 to 58.7 degrees at ff_hot. It was not kept. The
+   excursion stays an open point until the OTA gets a class-AB output.
+   Runs: the settle bench with SCAN and PIX3 saved, and the loop bench, on
+   the schematic at commit 3d4b850 with MT changed.
+
 2 Output buffer
 ---------------
 
