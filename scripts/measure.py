@@ -252,13 +252,29 @@ def bench_logfit(folder):
             "vout_20n_v": volts[low], "vout_5u_v": volts[high], "sink_min_v": min(sink)}
 
 
+READING = 12e-6
+
+
+def slot_reading(times, vout, select, sample):
+    """VOUT sample seconds after the first rising edge of a select line."""
+    edges = rising_edges(times, select, 0.5 * max(select))
+    if not edges:
+        raise MeasureError("the select line never rises")
+    return value_at(times, vout, edges[0] + sample)
+
+
 def bench_crosstalk(folder):
+    readings = {}
+    for run in ("quiet", "loud"):
+        table = read_table(os.path.join(folder, f"crosstalk_{run}.txt"))
+        readings[run] = slot_reading(column(table, "time"), column(table, "v(vout)"), column(table, "v(sel8)"), READING)
     table = read_table(os.path.join(folder, "crosstalk.txt"))
     quiet, loud = column(table, "quiet"), column(table, "loud")
-    if not quiet or len(quiet) != len(loud):
+    if len(quiet) != len(loud):
         raise MeasureError("crosstalk needs pairs of readings")
     changes = [abs(b - a) for a, b in zip(quiet, loud)]
-    return {"delta_mv": max(changes) * 1e3}
+    return {"delta_mv": abs(readings["loud"] - readings["quiet"]) * 1e3, "static_delta_mv": max(changes) * 1e3,
+            "vout_quiet_v": readings["quiet"]}
 
 
 def bench_loop(folder):
@@ -342,6 +358,7 @@ def bench_settle(folder):
     finals = column(marks, "final")
     if len(finals) != 2:
         raise MeasureError("the settle marks need a down and an up time")
+    windows = {}
     for step, select, end in (("down", "v(sel2)", finals[0]), ("up", "v(sel3)", finals[1])):
         selects = column(table, select)
         edges = rising_edges(times, selects, 0.5 * max(selects))
@@ -351,16 +368,37 @@ def bench_settle(folder):
         time = settle_time(times, vout, edges[0], final, 3e-3, end)
         figures[f"{step}_us"] = time * 1e6
         worst = max(worst, time)
+        windows[step] = (edges[0], end, final)
     figures["settle_us"] = worst * 1e6
 
-    # make-before-break on pair 2, both gates below 1.4 V around each select edge
-    scan_gate, line_gate = column(table, "v(xdut.xcore.xsteer.gs2)"), column(table, "v(xdut.xcore.xsteer.gr2)")
-    selects = column(table, "v(sel2)")
-    for edge, edges in (("rise", rising_edges(times, selects, 0.9)), ("fall", falling_edges(times, selects, 0.9))):
-        if not edges:
-            raise MeasureError(f"no {edge} edge of SEL2")
-        figures[f"both_low_{edge}_ns"] = both_below(times, scan_gate, line_gate, 1.4, edges[0] - 50e-9, edges[0] + 200e-9) * 1e9
+    # up step, 20 nA to 5 uA on position 3
+    start, end, final = windows["up"]
+    figures["scan_peak_v"] = peak(times, column(table, "v(xdut.xcore.scan)"), windows["down"][0], end)
+    figures["pixel_peak_v"] = peak(times, column(table, "v(pix3)"), start, end)
+    figures["wrong_way_mv"] = wrong_way(times, vout, start, end, final) * 1e3
     return figures
+
+
+def peak(times, values, start, end):
+    """Highest value of a record within [start, end], ends interpolated."""
+    if end <= start:
+        raise MeasureError("an empty peak window")
+    inside = [value for time, value in zip(times, values) if start <= time <= end]
+    return max(inside + [value_at(times, values, start), value_at(times, values, end)])
+
+
+def wrong_way(times, values, start, end, final):
+    """Largest move of a record against the direction from its value at start to final.
+
+    Reads 0 when the record never moves the wrong way within [start, end].
+    """
+    origin = value_at(times, values, start)
+    value_at(times, values, end)
+    if final == origin:
+        raise MeasureError("the step does not move the record")
+    direction = 1.0 if final > origin else -1.0
+    against = [direction * (origin - value) for time, value in zip(times, values) if start <= time <= end]
+    return max([0.0] + against)
 
 
 def frame_error(times, vout, frame, currents, statics, slot, sample):
