@@ -54,8 +54,11 @@ signoff: all
 # Demonstration
 # ------------------------------------------------------------------------------
 
+DEMO_DIR := build/signoff/poise.sim.demo/spec/demo/tt
+
 demo: all
 	$(SIGNOFF) sim signoff/poise.toml demo --corner tt
+	$(PYTHON) scripts/demo.py $(DEMO_DIR) build/demo_frame.png
 
 clean:
 	rm -rf build spec

@@ -433,18 +433,44 @@ def bench_frame(folder):
     return {"error_mv": errors[worst] * 1e3, "worst_slot": worst, "slot0_mv": errors[0] * 1e3}
 
 
-def bench_demo(folder):
-    static = read_table(os.path.join(folder, "frame_plan.txt"))
-    record = read_table(os.path.join(folder, "frame.txt"))
-    times, vout, frame = column(record, "time"), column(record, "v(vout)"), column(record, "v(frame)")
+def frame_table(times, vout, frame, currents, statics, slot, sample):
+    """One row a pixel slot: position, current, scanned VOUT, static VOUT and their difference.
+
+    Slots are found from the last rising edge of FRAME, as in frame_error,
+    and the difference is scanned less static.
+    """
     edges = rising_edges(times, frame, 0.5 * max(frame))
     if not edges:
         raise MeasureError("FRAME never rises")
-    slot, sample = column(static, "slot")[0], column(static, "sample")[0]
+    rows = []
+    for position, current in enumerate(currents):
+        static = [value for key, value in statics.items() if abs(key - current) <= 1e-3 * current]
+        if len(static) != 1:
+            raise MeasureError(f"no single static reading for {current:g} A")
+        scanned = value_at(times, vout, edges[-1] + position * slot + sample)
+        rows.append((position, current, scanned, static[0], scanned - static[0]))
+    return rows
+
+
+def demo_rows(folder):
+    record = read_table(os.path.join(folder, "frame.txt"))
+    times, vout = column(record, "time"), column(record, "v(vout)")
+    sweep = read_table(os.path.join(folder, "frame_sweep.txt"))
+    statics = {current: value_at(times, vout, time) for current, time in zip(column(sweep, "current"), column(sweep, "time"))}
+    plan = read_table(os.path.join(folder, "frame_plan.txt"))
+    currents = column(plan, "current")
+    if len(currents) != 16:
+        raise MeasureError(f"the frame plan holds {len(currents)} pixels, not 16")
+    return frame_table(times, vout, column(record, "v(frame)"), currents, statics,
+                       column(plan, "slot")[0], column(plan, "sample")[0])
+
+
+def bench_demo(folder):
     figures = {}
-    for position, current in enumerate(column(static, "current")):
+    for position, current, scanned, static, difference in demo_rows(folder):
         figures[f"pixel{position}_na"] = current * 1e9
-        figures[f"pixel{position}_v"] = value_at(times, vout, edges[-1] + position * slot + sample)
+        figures[f"pixel{position}_v"] = scanned
+        figures[f"pixel{position}_mv"] = difference * 1e3
     return figures
 
 

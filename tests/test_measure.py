@@ -304,3 +304,127 @@ def test_both_below_inside_one_coarse_interval():
     times = [0.0, 10e-9]
     gap = measure.both_below(times, [1.8, 0.0], [0.0, 2.0], 1.4, 0, 10e-9)
     assert gap == pytest.approx((7e-9) - (10e-9 * 0.4 / 1.8), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Up-step excursion
+# ------------------------------------------------------------------------------
+
+def up_step(kick, final=0.75, origin=0.95, edge=10e-6, step=10e-9):
+    """VOUT kicked the wrong way by kick for 0.4 us after the edge, then settling to final."""
+    times = [k * step for k in range(3001)]
+    values = []
+    for t in times:
+        if t < edge:
+            values.append(origin)
+        elif t < edge + 0.4e-6:
+            values.append(origin + kick * math.sin(math.pi * (t - edge) / 0.4e-6))
+        else:
+            values.append(final + (origin - final) * math.exp(-(t - edge - 0.4e-6) / 0.5e-6))
+    return times, values
+
+
+def test_wrong_way_of_a_falling_step():
+    times, values = up_step(0.070)
+    assert measure.wrong_way(times, values, 10e-6, 30e-6, 0.75) == pytest.approx(0.070, abs=1e-4)
+
+
+def test_wrong_way_of_a_rising_step_has_the_same_size():
+    times, values = up_step(-0.030, final=1.15)
+    assert measure.wrong_way(times, values, 10e-6, 30e-6, 1.15) == pytest.approx(0.030, abs=1e-4)
+
+
+def test_wrong_way_is_zero_for_a_step_that_never_turns_back():
+    times, values = up_step(-0.030)
+    assert measure.wrong_way(times, values, 10e-6, 30e-6, 0.75) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_wrong_way_ignores_moves_before_the_edge():
+    times, values = up_step(0.020)
+    values = [value + (0.1 if 5e-6 <= t < 6e-6 else 0) for t, value in zip(times, values)]
+    assert measure.wrong_way(times, values, 10e-6, 30e-6, 0.75) == pytest.approx(0.020, abs=1e-4)
+
+
+def test_wrong_way_of_a_flat_record_fails():
+    times = [k * 1e-6 for k in range(31)]
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way(times, [0.9] * len(times), 10e-6, 30e-6, 0.9)
+
+
+def test_peak_within_a_window():
+    times, values = up_step(0.070)
+    assert measure.peak(times, values, 10e-6, 30e-6) == pytest.approx(1.02, abs=1e-4)
+    # the kick lies outside a window that starts after it
+    assert measure.peak(times, values, 11e-6, 30e-6) < 0.95
+
+
+def test_peak_window_outside_record_fails():
+    times, values = up_step(0.070)
+    with pytest.raises(measure.MeasureError):
+        measure.peak(times, values, 20e-6, 40e-6)
+
+
+# ------------------------------------------------------------------------------
+# Crosstalk
+# ------------------------------------------------------------------------------
+
+CROSSTALK = os.path.join(CASES, "crosstalk")
+
+
+def test_slot_reading_is_timed_from_the_select_edge():
+    table = measure.read_table(os.path.join(CROSSTALK, "crosstalk_loud.txt"))
+    # SEL8 crosses half supply at 20 us, so the reading falls at 32 us
+    reading = measure.slot_reading(table["time"], table["v(vout)"], table["v(sel8)"], 12e-6)
+    assert reading == pytest.approx(0.9625, abs=1e-6)
+
+
+def test_slot_reading_without_an_edge_fails():
+    times = [k * 1e-6 for k in range(35)]
+    with pytest.raises(measure.MeasureError):
+        measure.slot_reading(times, [0.9] * 35, [0.0] * 35, 12e-6)
+
+
+def test_crosstalk_of_the_case():
+    figures = measure.bench_crosstalk(CROSSTALK)
+    assert figures["delta_mv"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["static_delta_mv"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_crosstalk_in_both_orders(tmp_path):
+    (tmp_path / "crosstalk.txt").write_text(open(os.path.join(CROSSTALK, "crosstalk.txt")).read())
+    (tmp_path / "crosstalk_quiet.txt").write_text(open(os.path.join(CROSSTALK, "crosstalk_loud.txt")).read())
+    (tmp_path / "crosstalk_loud.txt").write_text(open(os.path.join(CROSSTALK, "crosstalk_quiet.txt")).read())
+    assert measure.bench_crosstalk(str(tmp_path))["delta_mv"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_crosstalk_without_its_scanned_run_fails(tmp_path):
+    (tmp_path / "crosstalk.txt").write_text(open(os.path.join(CROSSTALK, "crosstalk.txt")).read())
+    (tmp_path / "crosstalk_quiet.txt").write_text(open(os.path.join(CROSSTALK, "crosstalk_quiet.txt")).read())
+    assert measure.main(["crosstalk", str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Demonstration
+# ------------------------------------------------------------------------------
+
+def test_frame_table_signs_and_positions():
+    errors = [0.0005 * (k % 4) for k in range(16)]
+    errors[6] = -0.0031
+    times, vout, frame, currents, statics = frame_record(errors)
+    rows = measure.frame_table(times, vout, frame, currents, statics, 20e-6, 12e-6)
+    assert [row[0] for row in rows] == list(range(16))
+    assert rows[6][1] == pytest.approx(140e-9)
+    assert rows[6][3] == pytest.approx(0.84)
+    assert rows[6][4] == pytest.approx(-0.0031, abs=1e-9)
+    assert rows[3][4] == pytest.approx(0.0015, abs=1e-9)
+
+
+def test_frame_table_without_a_static_reading_fails():
+    times, vout, frame, currents, statics = frame_record([0.0] * 16)
+    del statics[currents[9]]
+    with pytest.raises(measure.MeasureError):
+        measure.frame_table(times, vout, frame, currents, statics, 20e-6, 12e-6)
+
+
+def test_demo_without_its_files_exits_non_zero(tmp_path):
+    assert measure.main(["demo", str(tmp_path)]) == 1
