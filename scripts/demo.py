@@ -13,9 +13,9 @@ import measure
 def print_table(rows):
     print(f"{'position':>8}  {'current':>10}  {'scanned (V)':>11}  {'static (V)':>10}  {'difference (mV)':>15}")
     for position, current, scanned, static, difference in rows:
-        print(f"{position:>8}  {current * 1e9:>7.1f} nA  {scanned:>11.4f}  {static:>10.4f}  {difference * 1e3:>15.4f}")
+        print(f"{position:>8}  {current * 1e9:>7.1f} nA  {scanned:>11.4f}  {static:>10.4f}  {difference * 1e3:>15.6f}")
     worst = max(rows, key=lambda row: abs(row[4]))
-    print(f"largest difference {abs(worst[4]) * 1e3:.4f} mV at position {worst[0]}")
+    print(f"largest difference {abs(worst[4]) * 1e3:.6f} mV at position {worst[0]}")
 
 
 def plot_frame(folder, rows, path):

@@ -371,7 +371,7 @@ def bench_settle(folder):
         windows[step] = (edges[0], end, final)
     figures["settle_us"] = worst * 1e6
 
-    # up step, 20 nA to 5 uA on position 3
+    # SCAN over both steps, pixel 3 and VOUT on the up step
     start, end, final = windows["up"]
     figures["scan_peak_v"] = peak(times, column(table, "v(xdut.xcore.scan)"), windows["down"][0], end)
     figures["pixel_peak_v"] = peak(times, column(table, "v(pix3)"), start, end)
@@ -392,8 +392,9 @@ def wrong_way(times, values, start, end, final):
 
     Reads 0 when the record never moves the wrong way within [start, end].
     """
+    if end <= start or end > times[-1]:
+        raise MeasureError("the step window lies outside the record")
     origin = value_at(times, values, start)
-    value_at(times, values, end)
     if final == origin:
         raise MeasureError("the step does not move the record")
     direction = 1.0 if final > origin else -1.0

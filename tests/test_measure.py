@@ -351,6 +351,12 @@ def test_wrong_way_of_a_flat_record_fails():
         measure.wrong_way(times, [0.9] * len(times), 10e-6, 30e-6, 0.9)
 
 
+def test_wrong_way_window_outside_record_fails():
+    times, values = up_step(0.070)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way(times, values, 10e-6, 40e-6, 0.75)
+
+
 def test_peak_within_a_window():
     times, values = up_step(0.070)
     assert measure.peak(times, values, 10e-6, 30e-6) == pytest.approx(1.02, abs=1e-4)
