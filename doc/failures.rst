@@ -122,3 +122,96 @@ outside sign-off, which are not kept in the project.
 4.2 Netlister exit code
    xschem exits with code 10 after writing a good netlist. The Makefile
    checks the written .subckt line instead of the exit code.
+
+5 Benches and schematic after the design review
+-----------------------------------------------
+
+The notes below were met while the steering slice became its own leaf and the
+settle, crosstalk and demonstration benches were rewritten. Unless a note says
+otherwise, each figure is from `signoff sim signoff/poise.toml BENCH --corner
+CORNER` on the schematic, work tree at commit 2f93dd6. Figures marked "before"
+are from the same command at commit 9f63947, the tree before these changes.
+
+5.1 Steering array drawn as 17 flat copies
+   The array was one flat schematic of 272 devices, 17 copies of one slice.
+   The slice is now its own leaf, `steer_slice`, placed in `steer_array` as
+   the vector instance xslice[16:0], and slice k takes PIXk and SELk
+   (slice 16 takes ITRIM). The symbol of `steer_array` is unchanged. The
+   flattened `scan_core` netlist from `make netlists` was compared with the
+   one from commit 9f63947, after renaming the old devices and nets of
+   position k into slice k. Both hold the same 272 steering devices with the
+   same models, sizes, junction areas and connections. The figures at tt did
+   not move: settle 2.8031 us before and after, logfit 4.3401 mV before and
+   after.
+
+5.2 Crosstalk bench saw only leakage
+   The crosstalk bench solved operating points, so it saw only the leakage
+   of the off switches and read 1e-7 mV at tt before. It now scans slot 7
+   and then slot 8 in 20 us slots, with the select lines driven through
+   1 kohm with 5 ns edges, and reads VOUT 12 us into slot 8. One run has
+   slot 8 at 20 nA and the other fifteen pixels at 5 uA, the other has all
+   sixteen at 20 nA, and `delta_mv` is the difference of the two readings.
+   The reading therefore includes what is left of the 5 uA to 20 nA step
+   from slot 7. The operating-point figure is still printed as
+   `static_delta_mv`. The results at 85 C are given below.
+
+   ======== ============== =====================
+   Corner   delta_mv (mV)  static_delta_mv (mV)
+   ======== ============== =====================
+   tt       0.00018        0.00018
+   ss_hot   0.0000019      0.0000001
+   ff_hot   0.00016        0.0000001
+   ======== ============== =====================
+
+   Both readings are below 1 uV, so slot 8 has settled well before its
+   reading and the scanned figure confirms the static one. The select
+   polarity fault now patches `steer_slice` once. On a copy of the tree with
+   the patch applied and `make all` run, the crosstalk bench read 307.19 mV at
+   tt for both figures.
+
+5.3 Inner probes vanished from the settle bench
+   The settle bench saved xdut.xcore.xsteer.gs2 and gr2, the switch gates of
+   position 2. In the vector slice these nets lie under xslice[2], and after
+   extraction they will not exist at all, so the measure would have failed
+   at every corner. The bench now saves only VOUT, SEL2, SEL3, PIX3 and
+   SCAN, a top net of `scan_core`, and no longer prints the both-gates-low
+   figures of note 1.5. The function that measured them stays in the
+   measure script for a bench whose top instance is the core.
+
+5.4 Up step lifts SCAN and the pixel (open)
+   The settle bench now prints, for the 20 nA to 5 uA step onto position 3,
+   the peak of the selected pixel node, the peak of SCAN over both steps, and
+   how far VOUT first moves against its final direction. The results are
+   given below. The circuit is unchanged from note 1.6.
+
+   ======== =============== ================ =============== ===========
+   Corner   scan_peak_v (V) pixel_peak_v (V) wrong_way_mv    up_us (us)
+   ======== =============== ================ =============== ===========
+   tt       0.933           0.953            66.3            0.70
+   ss_cold  0.824           1.815            52.5            0.92
+   ss_hot   0.881           1.574            66.5            0.82
+   ff_hot   0.939           0.942            73.5            0.55
+   ======== =============== ================ =============== ===========
+
+   The new pixel's 5 uA charges SCAN, and C_FF lifts VLOG with it, while the
+   sense OTA can pull VLOG down with no more than its 0.5 uA tail. VOUT
+   follows VLOG, so it first rises by 52 to 74 mV before it falls. At ss and
+   1.62 V the raised SCAN leaves the scan switch too little overdrive to
+   pass 5 uA, so the pixel node charges on past SCAN. At ss_cold it reaches
+   1.815 V, which forward-biases the photodiode by 0.19 V.
+   Settling still meets its row, because the up step is the fast one.
+
+   The fix is on the OTA's output. A class-AB output, whose sink current
+   grows with the OTA's input error instead of being limited by the tail,
+   would let VLOG fall as fast as the pixel lifts SCAN. A larger tail
+   would raise the OTA's slew rate only in proportion to its supply
+   current. Neither has been built or simulated yet.
+
+5.5 Demonstration printed ten pixels
+   The demonstration bench printed its figures on one summary line, which
+   ends after ten pixels. `make demo` now runs the bench and then
+   scripts/demo.py on the run folder, which prints all sixteen positions
+   (current, scanned VOUT 12 us into the slot, static VOUT from the same
+   run's sweep and their difference) and plots the frame into
+   build/demo_frame.png. At tt the largest difference was 0.000011 mV, at
+   position 0.
