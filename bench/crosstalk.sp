@@ -24,7 +24,7 @@ CLOAD VOUT  0 3p
 
 * Slot 7 runs from 0 to 20 us and slot 8 from 20 us, with 5 ns edges through
 * 1 kohm. The dc values are those of the operating points and are altered
-* there; the transient runs see only the pwl.
+* there. The transient runs see only the pwl.
 VSEL0  DSEL0  0 dc 0
 VSEL1  DSEL1  0 dc 0
 VSEL2  DSEL2  0 dc 0
