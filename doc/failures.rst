@@ -225,8 +225,9 @@ are from the same command at commit 9f63947, the tree before these changes.
    The fix is on the OTA's output. A class-AB output, whose sink current
    grows with the OTA's input error instead of being limited by the tail,
    would let VLOG fall as fast as the pixel lifts SCAN. A larger tail
-   would raise the OTA's slew rate only in proportion to its supply
-   current. Neither has been built or simulated yet.
+   raises the OTA's slew rate only in proportion to its supply current, and
+   a tail of three times the bias current cost too much loop margin (note
+   1.8). A class-AB output has not been built.
 
 5.5 Demonstration printed ten pixels
    The demonstration bench printed its figures on one summary line, which
