@@ -11,9 +11,9 @@ SIGNOFF    ?= signoff
 
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: all netlists test unit signoff demo records clean
+.PHONY: all netlists layout test unit signoff demo records clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 include scripts/logic.mk
 
@@ -33,6 +33,27 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSC
 	grep -q '^\*\*\.subckt $* ' $(NETLIST_DIR)/raw/$*.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /,/^[^*]/ s/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 		$(NETLIST_DIR)/raw/$*.spice > $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+LAYOUT_DIR := build/layout
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_DIR)/scan_core.gds
+
+# Magic exits 0 after a Tcl error too, so the GDS is removed first and
+# must exist afterwards.
+$(LAYOUT_DIR)/scan_core.gds: layout/scan_core.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAYOUT_DIR)/scan_core.log 2>&1 < /dev/null
+	test -s $@
+
+doc/scan_core_layout.png: $(LAYOUT_DIR)/scan_core.gds scripts/render_layout.py
+	$(PYTHON_EXE) scripts/render_layout.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

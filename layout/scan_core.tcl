@@ -53,8 +53,8 @@ proc square {layer x y side} {
 }
 
 proc via1 {x y} { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
-proc via2 {x y} { square metal2 $x $y 0.40; square metal3 $x $y 0.40; square via2 $x $y 0.28 }
-proc via3 {x y} { square metal3 $x $y 0.40; square metal4 $x $y 0.40; square via3 $x $y 0.32 }
+proc via2 {x y} { square metal2 $x $y 0.40; square metal3 $x $y 0.50; square via2 $x $y 0.28 }
+proc via3 {x y} { square metal3 $x $y 0.50; square metal4 $x $y 0.50; square via3 $x $y 0.32 }
 
 proc mcon {x y} {
     square locali $x $y 0.17
@@ -146,6 +146,13 @@ proc branch {column net side x y {height 0.23}} {
     via1 $end $y
 }
 
+# The unused lower gate contact is too small on metal 1 alone, so it gets
+# a wider pad
+proc bottom_pad {x half y} {
+    set half [expr {max($half, 0.25)}]
+    rect metal1 [expr {$x - $half}] [expr {$y - 0.39}] [expr {$x + $half}] [expr {$y - 0.21}]
+}
+
 proc device_type {well} {
     return [expr {$well eq "" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
 }
@@ -199,6 +206,7 @@ proc column {column top groups} {
             }
             branch $column $right right [expr {$x + $strip}] $centre
             branch $column $gate $gate_side $x [expr {$centre + $w / 2.0 + 0.3}] 0.18
+            bottom_pad $x [expr {$l / 2.0 + 0.13}] [expr {$centre - $w / 2.0}]
 
             set y [expr {$centre - $hy}]
             set first 0
@@ -385,19 +393,20 @@ via2 $vss_x $vss_y
 set gate_y [expr {$feedback_y + $w / 2.0 + 0.3}]
 set gate_end [expr {$first_strip + ($nf - 0.5) * $pitch}]
 rect metal1 [expr {$first_strip + 0.5 * $pitch}] [expr {$gate_y - 0.09}] $gate_end [expr {$gate_y + 0.09}]
+rect metal1 [expr {$first_strip + 0.5 * $pitch}] [expr {$feedback_y - $w / 2.0 - 0.39}] $gate_end [expr {$feedback_y - $w / 2.0 - 0.21}]
 via1 $gate_end $gate_y
 via2 $gate_end $gate_y
 via3 $gate_end $gate_y
 
 lassign $capacitor(feedforward) cw cl
 set cap_x [expr {$feedback_x - 2.0}]
-set cap_y [expr {$feedback_y + $hy + 0.6 + $cl / 2.0 + 0.2}]
+set cap_y [expr {$feedback_y + $hy + 2.0 + $cl / 2.0 + 0.2}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CFF w $cw l $cl
 place CFF $cap_x $cap_y
 
 # top plate on SCAN, taken out past the bottom plate to the SCAN track
-set plate_x [expr {$cap_x - $cw / 2.0 - 1.93}]
+set plate_x [expr {$cap_x - $cw / 2.0 - 3.0}]
 rect metal4 [expr {$cap_x - 1.0}] [expr {$cap_y - 0.2}] $plate_x [expr {$cap_y + 0.2}]
 via3 $plate_x $cap_y
 via2 $plate_x $cap_y
@@ -411,19 +420,24 @@ rect metal4 [expr {$gate_end - 0.2}] $gate_y [expr {$gate_end + 0.2}] [expr {$ca
 label_on VLOG metal4 [expr {$gate_end - 0.2}] [expr {$gate_y + 1.0}] [expr {$gate_end + 0.2}] [expr {$gate_y + 1.4}]
 
 # ------------------------------------------------------------------------------
-# Compensation capacitor, bottom plate on the VSS rail
+# Compensation capacitor, below the VSS rail
 # ------------------------------------------------------------------------------
 
+# The bottom plate keeps 1.5 um from the rail, as MIM plates must from
+# unrelated metal 3, and reaches it through its own metal 4 strip.
 lassign $capacitor(compensation) cw cl
 set otaout_x [track_x amp OTAOUT left]
 set cap_x [expr {$amp_x + 1.5}]
-set cap_y [expr {$vss_y + 0.3 - $cl / 2.0 - 0.2}]
+set cap_y [expr {$vss_y - $rail_width / 2.0 - 1.5 - $cl / 2.0 - 0.2}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC w $cw l $cl
 place CC $cap_x $cap_y
 rect metal4 [expr {$cap_x - 1.0}] [expr {$cap_y - 0.2}] $otaout_x [expr {$cap_y + 0.2}]
 via3 $otaout_x $cap_y
 via2 $otaout_x $cap_y
+set strip_x [expr {$cap_x + $cw / 2.0 + 0.67}]
+rect metal4 [expr {$strip_x - 0.2}] $cap_y [expr {$strip_x + 0.2}] $vss_y
+via3 $strip_x $vss_y
 
 # ------------------------------------------------------------------------------
 # Buses, rails and pins

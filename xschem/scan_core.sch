@@ -138,16 +138,3 @@ C {devices/lab_pin.sym} 660 60 0 0 {name=l124 sig_type=std_logic lab=SCAN}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l125 sig_type=std_logic lab=VLOG}
 C {devices/lab_pin.sym} 940 20 0 1 {name=l126 sig_type=std_logic lab=OTAOUT}
 C {devices/lab_pin.sym} 940 40 0 1 {name=l127 sig_type=std_logic lab=IAMP}
-T {wire estimates} 300 560 0 0 0.3 0.3 {}
-C {devices/capa.sym} 300 680 0 0 {name=CWSCAN m=1 value=20f}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l128 sig_type=std_logic lab=SCAN}
-C {devices/lab_pin.sym} 300 710 0 1 {name=l129 sig_type=std_logic lab=VSS}
-T {SCAN wire estimate} 360 670 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 500 680 0 0 {name=CWREFLINE m=1 value=50f}
-C {devices/lab_pin.sym} 500 650 0 1 {name=l130 sig_type=std_logic lab=REFLINE}
-C {devices/lab_pin.sym} 500 710 0 1 {name=l131 sig_type=std_logic lab=VSS}
-T {REFLINE wire estimate} 560 670 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 700 680 0 0 {name=CWVLOG m=1 value=20f}
-C {devices/lab_pin.sym} 700 650 0 1 {name=l132 sig_type=std_logic lab=VLOG}
-C {devices/lab_pin.sym} 700 710 0 1 {name=l133 sig_type=std_logic lab=VSS}
-T {VLOG wire estimate} 760 670 0 0 0.2 0.2 {layer=4}
