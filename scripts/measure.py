@@ -363,6 +363,32 @@ def bench_settle(folder):
     return figures
 
 
+def bench_core(folder):
+    frequencies, gains = loop_gain_table(read_table(os.path.join(folder, "core_loop.txt")))
+    figures = {"pm_20n_deg": phase_margin(frequencies, gains), "dc_gain_20n_db": 20 * math.log10(abs(gains[0]))}
+    gates = read_table(os.path.join(folder, "core_gates.txt"))
+    figures.update(gate_gaps(column(gates, "time"), column(gates, "sel"), column(gates, "scan_gate"),
+                             column(gates, "line_gate")))
+    return figures
+
+
+def gate_gaps(times, select, scan_gate, line_gate, threshold=1.4):
+    """Time that both switch gates sit below the threshold around the first
+    rising select edge and the falling edge after it (make-before-break)."""
+    middle = 0.5 * max(select)
+    rises = rising_edges(times, select, middle)
+    if not rises:
+        raise MeasureError("the select line never rises")
+    falls = [edge for edge in falling_edges(times, select, middle) if edge > rises[0]]
+    if not falls:
+        raise MeasureError("the select line never falls after it rises")
+    figures = {}
+    for name, edge in (("rise", rises[0]), ("fall", falls[0])):
+        gap = both_below(times, scan_gate, line_gate, threshold, edge - 50e-9, edge + 150e-9)
+        figures[f"both_low_{name}_ns"] = gap * 1e9
+    return figures
+
+
 def frame_error(times, vout, frame, currents, statics, slot, sample):
     """Differences of VOUT, sample seconds into each pixel slot, from the static VOUT.
 
@@ -412,7 +438,7 @@ def bench_demo(folder):
 
 BENCHES = {"logfit": bench_logfit, "crosstalk": bench_crosstalk, "loop": bench_loop, "buffer": bench_buffer,
            "startup": bench_startup, "supply": bench_supply, "settle": bench_settle, "frame": bench_frame,
-           "demo": bench_demo}
+           "demo": bench_demo, "core": bench_core}
 
 
 def main(arguments):

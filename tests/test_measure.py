@@ -304,3 +304,68 @@ def test_both_below_inside_one_coarse_interval():
     times = [0.0, 10e-9]
     gap = measure.both_below(times, [1.8, 0.0], [0.0, 2.0], 1.4, 0, 10e-9)
     assert gap == pytest.approx((7e-9) - (10e-9 * 0.4 / 1.8), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Scan core bench
+# ------------------------------------------------------------------------------
+
+def write_core_files(folder, rise_gap_start=106e-9, fall_gap_end=303e-9):
+    frequencies = [10 ** (k / 50) for k in range(0, 451)]
+    with open(os.path.join(folder, "core_loop.txt"), "w") as handle:
+        handle.write("frequency v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im\n")
+        for f in frequencies:
+            (v1, i1), (v2, i2) = probe_runs(two_pole(f), 1e-6, 1e9)
+            parts = [complex(v1), complex(i1), complex(v2), complex(i2)]
+            handle.write(" ".join(f"{x:.12e}" for x in [f] + [y for z in parts for y in (z.real, z.imag)]) + "\n")
+    # select rises at 100 ns and falls at 300 ns
+    select = ramp(0.0, 1.8, 99e-9, 101e-9)
+    falling = ramp(1.8, 0.0, 299e-9, 301e-9)
+    scan_rise = ramp(0.0, 1.8, rise_gap_start, rise_gap_start + 2e-9)
+    line_fall = ramp(1.8, 0.0, 102e-9, 104e-9)
+    scan_fall = ramp(1.8, 0.0, 302e-9, 304e-9)
+    line_rise = ramp(0.0, 1.8, fall_gap_end, fall_gap_end + 2e-9)
+    with open(os.path.join(folder, "core_gates.txt"), "w") as handle:
+        handle.write("time sel scan_gate line_gate\n")
+        for k in range(5001):
+            t = k * 0.1e-9
+            sel = select(t) if t < 200e-9 else falling(t)
+            scan = scan_rise(t) if t < 200e-9 else scan_fall(t)
+            line = line_fall(t) if t < 200e-9 else line_rise(t)
+            handle.write(f"{t:.6e} {sel:.6e} {scan:.6e} {line:.6e}\n")
+
+
+def test_core_bench_known_answer(tmp_path):
+    write_core_files(tmp_path)
+    figures = measure.bench_core(str(tmp_path))
+    assert figures["pm_20n_deg"] == pytest.approx(51.8, abs=0.5)
+    # 1.4 V is passed 2 ns x 0.4 / 1.8 into a falling ramp and 2 ns x 1.4 / 1.8 into a rising one
+    assert figures["both_low_rise_ns"] == pytest.approx(107.556 - 102.444, abs=0.02)
+    assert figures["both_low_fall_ns"] == pytest.approx(304.556 - 302.444, abs=0.02)
+
+
+def test_core_bench_keeps_rise_and_fall_apart(tmp_path):
+    write_core_files(tmp_path, rise_gap_start=103e-9, fall_gap_end=306e-9)
+    figures = measure.bench_core(str(tmp_path))
+    assert figures["both_low_rise_ns"] == pytest.approx(104.556 - 102.444, abs=0.02)
+    assert figures["both_low_fall_ns"] == pytest.approx(307.556 - 302.444, abs=0.02)
+
+
+def test_core_bench_without_gate_file_fails(tmp_path):
+    write_core_files(tmp_path)
+    os.remove(os.path.join(tmp_path, "core_gates.txt"))
+    assert measure.main(["core", str(tmp_path)]) == 1
+
+
+def test_core_bench_with_garbled_loop_file_fails(tmp_path):
+    write_core_files(tmp_path)
+    with open(os.path.join(tmp_path, "core_loop.txt"), "a") as handle:
+        handle.write("1e9 nan? 0 0 0 0 0 0\n")
+    assert measure.main(["core", str(tmp_path)]) == 1
+
+
+def test_core_bench_select_that_never_falls_fails():
+    times = [k * 1e-9 for k in range(200)]
+    select = [ramp(0.0, 1.8, 50e-9, 52e-9)(t) for t in times]
+    with pytest.raises(measure.MeasureError):
+        measure.gate_gaps(times, select, select, [1.8 - v for v in select])
