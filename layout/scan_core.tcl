@@ -322,31 +322,41 @@ for {set position 0} {$position < 17} {incr position} {
 set array_right [expr {16 * $slice_pitch + [track_x slice SCAN right] + 0.4}]
 
 # ------------------------------------------------------------------------------
-# Log amplifier column
+# Log amplifier columns
 # ------------------------------------------------------------------------------
 
-# The input pair is common-centroid, A B B A A B B A with A on VREF and B on
-# SCAN, and a shorted dummy at each end. The mirror is interdigitated.
-set order {A B B A A B B A}
-if {[llength $order] != 2 * $pair_fingers} { error "the pair order does not hold $pair_fingers fingers a side" }
-set pair {{MD1 pair bridge TAIL TAIL right}}
+# The input pair is split over two columns, each A B B A (A on VREF, B on
+# SCAN) with a shorted dummy at its outer end, so both halves share one
+# centroid. The mirror is interdigitated. Nets shared by the columns cross
+# on metal 3 above them.
+if {$pair_fingers % 4} { error "the pair needs a multiple of four fingers a side" }
 array set count {A 0 B 0}
-foreach side $order {
-    incr count($side)
-    if {$side eq "A"} {
-        lappend pair [list MIN$count(A) pair DIODE TAIL VREF left]
-    } else {
-        lappend pair [list MIP$count(B) pair OTAOUT TAIL SCAN right]
+proc pair_half {} {
+    global pair_fingers count
+    set half {}
+    for {set index 0} {$index < $pair_fingers / 2} {incr index} {
+        foreach side [expr {$index % 2 ? {B A} : {A B}}] {
+            incr count($side)
+            if {$side eq "A"} {
+                lappend half [list MIN$count(A) pair DIODE TAIL VREF left]
+            } else {
+                lappend half [list MIP$count(B) pair OTAOUT TAIL SCAN right]
+            }
+        }
     }
+    return $half
 }
-lappend pair {MD2 pair bridge TAIL TAIL right}
+set first_half  [linsert [pair_half] 0 {MD1 pair bridge TAIL TAIL right}]
+set second_half [concat [pair_half] [list {MD2 pair bridge TAIL TAIL right}]]
 
-set amp_groups [list \
+set amp_groups(amp1) [list \
     {nwell VDD left {
         {MB bias VDD IAMP IAMP right}
         {MT bias VDD TAIL IAMP right}
     }} \
-    [list nwell TAIL right $pair] \
+    [list nwell TAIL right $first_half]]
+set amp_groups(amp2) [list \
+    [list nwell TAIL right $second_half] \
     {"" VSS right {
         {MLD1 mirror DIODE  VSS DIODE left}
         {MLO1 mirror OTAOUT VSS DIODE left}
@@ -355,11 +365,30 @@ set amp_groups [list \
     }}]
 
 set amp_x [expr {$array_right + 5.0}]
-set tracks(amp,x)     $amp_x
-set tracks(amp,left)  {VDD DIODE OTAOUT VREF}
-set tracks(amp,right) {TAIL IAMP VSS SCAN}
-set amp_top [expr {$vdd_y + $rail_gap + [column_height $amp_groups]}]
-column amp $amp_top $amp_groups
+set tracks(amp1,x)     $amp_x
+set tracks(amp1,left)  {VDD DIODE OTAOUT VREF}
+set tracks(amp1,right) {TAIL IAMP SCAN}
+set tracks(amp2,x)     [expr {$amp_x + 8.6}]
+set tracks(amp2,left)  {DIODE OTAOUT VREF}
+set tracks(amp2,right) {TAIL VSS SCAN}
+
+set amp_top $scan_y
+foreach column {amp1 amp2} {
+    set amp_top [expr {max($amp_top, $vdd_y + $rail_gap + [column_height $amp_groups($column)])}]
+}
+foreach column {amp1 amp2} {
+    column $column $amp_top $amp_groups($column)
+}
+
+set crossing [expr {$amp_top + 1.0}]
+foreach {net from to} {TAIL right right DIODE left left OTAOUT left left VREF left left} {
+    set start [reach amp1 $net $from $crossing]
+    set end   [reach amp2 $net $to $crossing]
+    rect metal3 $start [expr {$crossing - 0.25}] $end [expr {$crossing + 0.25}]
+    via2 $start $crossing
+    via2 $end $crossing
+    set crossing [expr {$crossing + 0.8}]
+}
 
 # ------------------------------------------------------------------------------
 # Feedback device and feed-forward capacitor
@@ -367,7 +396,7 @@ column amp $amp_top $amp_groups
 
 # The feedback device sits in its own n-well, whose tap ring is on SCAN.
 lassign $size(feedback) w l nf
-set feedback_x [expr {[track_x amp SCAN right] + 1.2 + [lindex [ring_half sky130_fd_pr__pfet_01v8_lvt $w $l $nf] 0] + 0.3}]
+set feedback_x [expr {[track_x amp2 SCAN right] + 1.2 + [lindex [ring_half sky130_fd_pr__pfet_01v8_lvt $w $l $nf] 0] + 0.3}]
 set feedback_y -20.0
 lassign [device MFB sky130_fd_pr__pfet_01v8_lvt $w $l $nf $feedback_x $feedback_y] hx hy
 set pitch [expr {$l + 0.29}]
@@ -378,12 +407,12 @@ for {set strip 0} {$strip <= $nf} {incr strip} {
     set x [expr {$first_strip + $strip * $pitch}]
     via1 $x [expr {$strip % 2 == 0 ? $source_y : $drain_y}]
 }
-set scan_x [track_x amp SCAN right]
+set scan_x [track_x amp2 SCAN right]
 set well_x [expr {$feedback_x - $hx}]
 set vss_x  [expr {$feedback_x + $hx + 1.0}]
 rect metal2 $scan_x [expr {$source_y - 0.16}] [expr {$first_strip + $nf * $pitch}] [expr {$source_y + 0.16}]
 rect metal2 $first_strip [expr {$drain_y - 0.16}] $vss_x [expr {$drain_y + 0.16}]
-reach amp SCAN right $source_y
+reach amp2 SCAN right $source_y
 mcon $well_x $source_y
 via1 $well_x $source_y
 rect metal2 [expr {$vss_x - 0.16}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.16}] [expr {$drain_y + 0.16}]
@@ -411,7 +440,7 @@ rect metal4 [expr {$cap_x - 1.0}] [expr {$cap_y - 0.2}] $plate_x [expr {$cap_y +
 via3 $plate_x $cap_y
 via2 $plate_x $cap_y
 rect metal2 $scan_x [expr {$cap_y - 0.2}] $plate_x [expr {$cap_y + 0.2}]
-reach amp SCAN right $cap_y
+reach amp2 SCAN right $cap_y
 
 # bottom plate on VLOG, down to the gate bar
 set strip_x [expr {$cap_x + $cw / 2.0 + 0.67}]
@@ -426,7 +455,7 @@ label_on VLOG metal4 [expr {$gate_end - 0.2}] [expr {$gate_y + 1.0}] [expr {$gat
 # The bottom plate keeps 1.5 um from the rail, as MIM plates must from
 # unrelated metal 3, and reaches it through its own metal 4 strip.
 lassign $capacitor(compensation) cw cl
-set otaout_x [track_x amp OTAOUT left]
+set otaout_x [track_x amp1 OTAOUT left]
 set cap_x [expr {$amp_x + 1.5}]
 set cap_y [expr {$vss_y - $rail_width / 2.0 - 1.5 - $cl / 2.0 - 0.2}]
 box values 0 0 0 0
@@ -443,10 +472,12 @@ via3 $strip_x $vss_y
 # Buses, rails and pins
 # ------------------------------------------------------------------------------
 
-draw_tracks amp [list SCAN,right $scan_y VDD,left $vdd_y VSS,right $vss_y OTAOUT,left $cap_y]
+draw_tracks amp1 [list SCAN,right $scan_y VDD,left $vdd_y OTAOUT,left $cap_y]
+draw_tracks amp2 [list SCAN,right $scan_y VSS,right $vss_y]
+via2 [track_x amp1 SCAN right] $scan_y
 via2 $scan_x $scan_y
-via2 [track_x amp VDD left] $vdd_y
-via2 [track_x amp VSS right] $vss_y
+via2 [track_x amp1 VDD left] $vdd_y
+via2 [track_x amp2 VSS right] $vss_y
 
 set half [expr {$rail_width / 2.0}]
 set right_edge [expr {$vss_x + 1.0}]
@@ -458,8 +489,8 @@ foreach {name y} [list SCAN $scan_y VDD $vdd_y REFLINE $refline_y VSS $vss_y] {
     label_on $name metal3 $slice_left [expr {$y - $half}] [expr {$slice_left + 1.0}] [expr {$y + $half}]
 }
 foreach {name side} {VREF left IAMP right OTAOUT left} {
-    set x [track_x amp $name $side]
-    set y [lindex $span(amp,$name,$side) 1]
+    set x [track_x amp1 $name $side]
+    set y [lindex $span(amp1,$name,$side) 1]
     label_on $name metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 

@@ -22,7 +22,7 @@ def render(gds, png, width=1200):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = max(200, int(width * box.height() / box.width()))
     view.save_image(png, width, height)
 
