@@ -122,3 +122,66 @@ outside sign-off, which are not kept in the project.
 4.2 Netlister exit code
    xschem exits with code 10 after writing a good netlist. The Makefile
    checks the written .subckt line instead of the exit code.
+
+6 Layout of the scan core
+-------------------------
+
+The core is drawn by one Magic script from the kit's device generators, as
+seventeen copies of one steering slice between the SCAN line above and the
+VDD, REFLINE and VSS rails below, with the log amplifier in two columns to
+the right. The failures below were met while it was brought to a clean
+`signoff run signoff/core.toml`.
+
+.. image:: scan_core_layout.png
+   :alt: Scan core layout
+
+6.1 Small metal on the unused gate contacts
+   The first drawn core failed `signoff run signoff/core.toml --only drc,lvs`
+   at commit d2e28bb with 717 Magic and 239 KLayout minimum-area errors on
+   metal 1 and 9 Magic errors on metal 3. The generator puts a poly contact
+   at both ends of each gate, and the lower one, which nothing connects to,
+   carries only 0.067 um2 of metal 1 against 0.083 um2. The via 2 landing
+   pads of 0.4 um (0.16 um2) were below the 0.24 um2 of metal 3. The script
+   widens each lower gate pad to at least 0.5 um and lands via 2 on 0.5 um
+   of metal 3.
+
+6.2 MIM plates too close to other metal 3
+   The same run found 2 KLayout capm.2b_a and 11 Magic capm.11 errors. The
+   compensation capacitor's bottom plate overlapped the VSS rail 0.8 um from
+   the REFLINE rail, and the via stack from the feed-forward capacitor's top
+   plate sat 0.75 um from its bottom plate, against 1.2 um (1.34 um in
+   Magic). The compensation capacitor now sits 1.5 um below the rail and
+   reaches it through its own metal 4 strip, and the via stack is 3 um from
+   the plate.
+
+6.3 Ideal wire estimates in the schematic
+   The same run refused the schematic for LVS because of the ideal
+   capacitors CWSCAN, CWREFLINE and CWVLOG. They were removed once the
+   layout matched, and the extracted wiring takes their place in every
+   bench of signoff/poise.toml.
+
+6.4 SCAN wiring four times its budget
+   The extracted core at commit fa874bb carries 128.5 fF of wiring
+   capacitance on SCAN (`signoff extract signoff/core.toml scan_core`), of
+   which 89.0 fF is to VSS, 14.6 fF to VLOG and 10.8 fF to the pixel nodes,
+   against the 20 fF budgeted for the scan line wiring. About 23 fF comes
+   from the 250 um metal 3 line over seventeen slices at 12.6 um, about
+   20 fF from the feedback device's own n-well (162 um2 at 0.12 fF/um2),
+   which the budget counted with the device, and the rest from the switch
+   drains' stubs and the amplifier's tracks. The rows hold with it. The
+   sense-loop margin at tt fell from 72.2 to 69.6 degrees at 20 nA and from
+   70.5 to 67.9 degrees at 5 uA (`signoff sim signoff/poise.toml loop
+   --corner tt`, same commit), and log conformity stayed at 4.34 mV (logfit,
+   tt). No change was made.
+
+6.5 Settle bench on the extracted core (open)
+   `signoff sim signoff/poise.toml settle --corner tt` at commit fa874bb
+   stops with "no such vector xdut.xcore.xsteer.gs2". The deck probes both
+   gates of pair 2 inside the core, and the extracted netlist is flat. The
+   make-before-break figures now come from the core's own bench, where
+   both gates of slice 8 sit below 1.4 V for 0 ns around each edge at tt,
+   ss_hot and ff_hot (`signoff run signoff/core.toml` at commit 8f976cb),
+   and the settle deck is to drop the two probes. A
+   copy of the deck without them, run by `signoff sim` on the same commit
+   outside the project, read 3.29 us at tt and 3.97 us at ss_hot for the
+   slower (down) step, against 2.80 and 3.45 us on the schematic.
