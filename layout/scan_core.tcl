@@ -62,6 +62,25 @@ proc mcon {x y} {
     square mcon $x $y 0.17
 }
 
+# Ring of substrate taps on local interconnect, 0.17 um wide and centred on
+# the given half sizes. Contacts stop short of the corners.
+proc tap_ring {x y half_x half_y} {
+    set x1 [expr {$x - $half_x}]
+    set x2 [expr {$x + $half_x}]
+    set y1 [expr {$y - $half_y}]
+    set y2 [expr {$y + $half_y}]
+    foreach layer {psubdiff locali} {
+        rect $layer [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
+        rect $layer [expr {$x1 - 0.085}] [expr {$y2 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        rect $layer [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
+        rect $layer [expr {$x2 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    }
+    rect psubdiffcont [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
+    rect psubdiffcont [expr {$x1 + 0.4}] [expr {$y2 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]
+    rect psubdiffcont [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
+    rect psubdiffcont [expr {$x2 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
+}
+
 proc label_on {name layer x1 y1 x2 y2 {port 1}} {
     box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
     label $name c $layer
@@ -396,7 +415,7 @@ foreach {net from to} {TAIL right right DIODE left left OTAOUT left left VREF le
 
 # The feedback device sits in its own n-well, whose tap ring is on SCAN.
 lassign $size(feedback) w l nf
-set feedback_x [expr {[track_x amp2 SCAN right] + 1.2 + [lindex [ring_half sky130_fd_pr__pfet_01v8_lvt $w $l $nf] 0] + 0.3}]
+set feedback_x [expr {[track_x amp2 SCAN right] + 2.2 + [lindex [ring_half sky130_fd_pr__pfet_01v8_lvt $w $l $nf] 0] + 0.3}]
 set feedback_y -20.0
 lassign [device MFB sky130_fd_pr__pfet_01v8_lvt $w $l $nf $feedback_x $feedback_y] hx hy
 set pitch [expr {$l + 0.29}]
@@ -409,7 +428,7 @@ for {set strip 0} {$strip <= $nf} {incr strip} {
 }
 set scan_x [track_x amp2 SCAN right]
 set well_x [expr {$feedback_x - $hx}]
-set vss_x  [expr {$feedback_x + $hx + 1.0}]
+set vss_x  [expr {$feedback_x + $hx + 2.0}]
 rect metal2 $scan_x [expr {$source_y - 0.16}] [expr {$first_strip + $nf * $pitch}] [expr {$source_y + 0.16}]
 rect metal2 $first_strip [expr {$drain_y - 0.16}] $vss_x [expr {$drain_y + 0.16}]
 reach amp2 SCAN right $source_y
@@ -417,6 +436,13 @@ mcon $well_x $source_y
 via1 $well_x $source_y
 rect metal2 [expr {$vss_x - 0.16}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.16}] [expr {$drain_y + 0.16}]
 via2 $vss_x $vss_y
+
+# substrate guard ring on VSS, 0.6 um outside the well
+set guard_x [expr {$hx + 0.95}]
+set guard_y [expr {$hy + 0.95}]
+tap_ring $feedback_x $feedback_y $guard_x $guard_y
+mcon [expr {$feedback_x + $guard_x}] $drain_y
+via1 [expr {$feedback_x + $guard_x}] $drain_y
 
 # gate bar on VLOG, lifted to metal 4
 set gate_y [expr {$feedback_y + $w / 2.0 + 0.3}]
