@@ -108,6 +108,7 @@ proc device {name type w l nf x y} {
     return [list [expr {[lindex $ring 2] / 200.0}] [expr {[lindex $ring 3] / 200.0}]]
 }
 
+# Half sizes of a device's ring, from a copy that is drawn and removed
 proc ring_half {type w l nf} {
     box values 0 0 0 0
     magic::gencell sky130::$type probe w $w l $l nf $nf guard 1
@@ -116,7 +117,6 @@ proc ring_half {type w l nf} {
     delete
     return [list [expr {[lindex $ring 2] / 200.0}] [expr {[lindex $ring 3] / 200.0}]]
 }
-
 
 # ------------------------------------------------------------------------------
 # Device columns
@@ -128,6 +128,9 @@ proc ring_half {type w l nf} {
 # A group is {well body_net body_side {device ...}} and a device is
 # {name kind left right gate gate_side}. A left of "bridge" ties the left
 # diffusion to the right one, for the shorted dummies.
+#
+# The generator puts the upper gate pad 0.16 to 0.39 um (nfet) or 0.205 to
+# 0.435 um (pfet) above the channel, so gate stubs keep to 0.21 to 0.39 um.
 
 set track_pitch  0.6
 set track_offset 2.6
