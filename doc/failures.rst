@@ -160,15 +160,15 @@ the right. The failures below were met while it was brought to a clean
    layout matched, and the extracted wiring takes their place in every
    bench of signoff/poise.toml.
 
-6.4 SCAN wiring four times its budget
-   The extracted core at commit fa874bb carries 128.5 fF of wiring
+6.4 SCAN wiring six times its budget
+   The extracted core at commit 7f97d3e carries 128.8 fF of wiring
    capacitance on SCAN (`signoff extract signoff/core.toml scan_core`), of
-   which 89.0 fF is to VSS, 14.6 fF to VLOG and 10.8 fF to the pixel nodes,
-   against the 20 fF budgeted for the scan line wiring. About 23 fF comes
-   from the 250 um metal 3 line over seventeen slices at 12.6 um, about
+   which 89.5 fF is to VSS, 14.5 fF to VLOG and 10.8 fF to the pixel nodes,
+   against the 20 fF budgeted for the scan line wiring. About 22 fF comes
+   from the 232 um metal 3 line over seventeen slices at 12.6 um, about
    20 fF from the feedback device's own n-well (162 um2 at 0.12 fF/um2),
-   which the budget counted with the device, and the rest from the switch
-   drains' stubs and the amplifier's tracks. The rows hold with it. The
+   which the budget counted with the device, and about 25 fF from the
+   seventeen switch drains' stubs and tracks. The rows hold with it. The
    sense-loop margin at tt fell from 72.2 to 69.6 degrees at 20 nA and from
    70.5 to 67.9 degrees at 5 uA (`signoff sim signoff/poise.toml loop
    --corner tt`, same commit), and log conformity stayed at 4.34 mV (logfit,
@@ -180,8 +180,8 @@ the right. The failures below were met while it was brought to a clean
    gates of pair 2 inside the core, and the extracted netlist is flat. The
    make-before-break figures now come from the core's own bench, where
    both gates of slice 8 sit below 1.4 V for 0 ns around each edge at tt,
-   ss_hot and ff_hot (`signoff run signoff/core.toml` at commit 8f976cb),
-   and the settle deck is to drop the two probes. A
-   copy of the deck without them, run by `signoff sim` on the same commit
-   outside the project, read 3.29 us at tt and 3.97 us at ss_hot for the
-   slower (down) step, against 2.80 and 3.45 us on the schematic.
+   ss_hot and ff_hot (`signoff run signoff/core.toml` at commit 7f97d3e),
+   and the settle deck is to drop the two probes. A copy of the deck
+   without them, run by `signoff sim` at commit 7f97d3e outside the
+   project, read 3.29 us at tt and 3.97 us at ss_hot for the slower (down)
+   step, against 2.80 and 3.45 us on the schematic.
