@@ -164,11 +164,13 @@ the right. The failures below were met while it was brought to a clean
    The extracted core at commit 7f97d3e carries 128.8 fF of wiring
    capacitance on SCAN (`signoff extract signoff/core.toml scan_core`), of
    which 89.5 fF is to VSS, 14.5 fF to VLOG and 10.8 fF to the pixel nodes,
-   against the 20 fF budgeted for the scan line wiring. About 22 fF comes
-   from the 232 um metal 3 line over seventeen slices at 12.6 um, about
-   20 fF from the feedback device's own n-well (162 um2 at 0.12 fF/um2),
-   which the budget counted with the device, and about 25 fF from the
-   seventeen switch drains' stubs and tracks. The rows hold with it. The
+   against the 20 fF budgeted for the scan line wiring. By the area and
+   edge coefficients of Magic's extraction rules, about 22 fF comes from
+   the 232 um metal 3 line over seventeen slices at 12.6 um and about 20 fF
+   from the feedback device's own n-well (162 um2 at 0.12 fF/um2), which the
+   budget counted with the device. The rest comes from the seventeen switch
+   drains' stubs and tracks and from the amplifier's tracks to the pair's
+   gates. The rows hold with it. The
    sense-loop margin at tt fell from 72.2 to 69.6 degrees at 20 nA and from
    70.5 to 67.9 degrees at 5 uA (`signoff sim signoff/poise.toml loop
    --corner tt`, same commit), and log conformity stayed at 4.34 mV (logfit,
