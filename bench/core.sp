@@ -17,7 +17,7 @@ Xsel  0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL1
 + select_hold position=8
 CPAD  ITRIM 0 1p
 
-* OTA bias, the bias block's 0.45 uA sink at tt through its output resistance
+* OTA bias, the current that the bias block sinks from IAMP at tt
 IAMP  IAMPS 0 0.45u
 RAMP  IAMP  IAMPS 100k
 
