@@ -20,13 +20,13 @@ array set size {
     bias       {4    1    1}
     pair       {10   0.35 1}
     mirror     {0.5  0.5  1}
-    feedback   {7    0.35 25}
+    feedback   {7    0.35 50}
 }
 
 # input pair fingers per side, and the two MIM capacitors (W L um)
 set pair_fingers 4
 array set capacitor {
-    feedforward  {6 6}
+    feedforward  {4 4}
     compensation {5 5}
 }
 
