@@ -139,3 +139,93 @@ A second reading of the architecture raised the case below.
        with the scan held there by HOLD and that pixel's source stepped
        through the sixteen frame currents. The 3 mV limit is kept.
      - frame bench, rows frame_typical and frame
+
+3 Review of the corners and layout step
+---------------------------------------
+
+The step that closes the corners and the mismatch and draws `scan_core` was
+read once against the circuit as it stood (schematic, four corners met) and
+against the sign-off command's own documentation. Three cases held, and the
+work was planned around them. The first circuit was also read once more
+after its sign-off run, which raised four repairs. All seven are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 13
+     - Once `scan_core` has its layout key, every bench simulates the netlist
+       extracted from the layout script. A fault that patches only the
+       schematic leaves that netlist unchanged, so the select-polarity fault
+       would no longer move crosstalk and the fault run would fail.
+     - serious
+     - A fault inside `scan_core` patches the slice schematic and the drawn
+       slice alike, so LVS still matches, and its build remakes the netlists
+       and the layout. The catch was shown on the extracted copy before the
+       patch was committed (288.8 mV of crosstalk at tt, 85 C).
+     - the select_polarity fault entry of signoff/poise.toml
+   * - 14
+     - The settle bench probed `xdut.xcore.xsteer.gs2` and `gr2`. Those
+       nets vanish once the slice is a vector instance and again in the flat
+       extraction, so the measure would raise and a met row would fail at
+       every corner.
+     - serious
+     - Whole-circuit benches probe only ports and top nets of `scan_core`
+       (SCAN, VLOG, SEL, PIX, VOUT). The both-gates-low figure moved to the
+       bench of the core's own configuration, where the core is the deck's
+       top instance and its slice-8 gates can be reached.
+     - settle bench on the extracted core at every corner; core bench of
+       signoff/core.toml
+   * - 15
+     - A crossed corner added to signoff/poise.toml would run every locked
+       row without a corners list there, about 880 CPU-s a corner, and judge
+       thin rows at a corner that the lock never named.
+     - serious
+     - Crossed corners run from a configuration of their own outside CI
+       (`make crossings`), and their results are kept in a table.
+       No corner was added to signoff/poise.toml.
+     - the crossed-corner table of doc/corners.rst
+   * - 16
+     - `steer_array` was one generated file of 272 devices, 58 % of the
+       tree's lines, and its planted fault patched 34 places.
+     - minor
+     - Schematics are the sources, edited in xschem. The slice is its own
+       leaf, `steer_slice`, instanced as xslice[16:0], and the fault
+       patches the slice once.
+     - `make netlists`; the flattened device list was compared with the old
+       one; the select_polarity fault
+   * - 17
+     - The crosstalk bench solved operating points, which see only the
+       leakage of off switches and not what is left of the previous slot
+       when VOUT is read.
+     - serious
+     - The bench scans slot 7 and then slot 8 and reads VOUT 12 us into
+       slot 8, with slot 8 at 20 nA and its fifteen neighbours at 5 uA
+       against all sixteen at 20 nA. The operating-point figure is still
+       printed.
+     - crosstalk and crosstalk_stretch rows at 85 C
+   * - 18
+     - On a 20 nA to 5 uA step SCAN rises for a few hundred ns, VOUT first
+       moves the wrong way, and at ss the starved scan switch lets the new
+       pixel's node rise past VDD, so the photodiode does swing on this edge.
+       No bench printed it.
+     - serious
+     - The settle bench prints the SCAN peak, the pixel node's peak and the
+       wrong-way excursion at every corner. The cause is the sense OTA's
+       output, which can sink only its tail. A larger tail cost too much
+       loop margin, and a class-AB output is not built, so the case stays
+       open with its figures.
+     - settle bench, printed figures
+   * - 19
+     - `make demo` printed fifteen pixels on one summary line and cut the
+       rest.
+     - minor
+     - A script prints all sixteen positions from the run's files and
+       plots the scanned frame into build/demo_frame.png.
+     - `make demo`
