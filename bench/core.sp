@@ -56,7 +56,7 @@ IPROBE 0 VLOG dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vlog) vprobe#branch v(sel8) v(xcore.xsteer.gs8) v(xcore.xsteer.gr8)
+save v(vlog) vprobe#branch v(sel8) v(xcore.xsteer.xslice[8].gs) v(xcore.xsteer.xslice[8].gr)
 op
 alter vprobe ac = 1
 alter iprobe ac = 0
@@ -84,8 +84,8 @@ wrdata core_loop.txt v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im
 alter @v.xsel.v8[pwl] = [ 0 $&drive 50n $&drive 52n 0 250n 0 252n $&drive 450n $&drive 452n 0 ]
 tran 0.1n 700n
 let sel = v(sel8)
-let scan_gate = v(xcore.xsteer.gs8)
-let line_gate = v(xcore.xsteer.gr8)
+let scan_gate = v("xcore.xsteer.xslice[8].gs")
+let line_gate = v("xcore.xsteer.xslice[8].gr")
 wrdata core_gates.txt sel scan_gate line_gate
 .endc
 .end
