@@ -11,7 +11,7 @@ SIGNOFF    ?= signoff
 
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: all netlists test unit signoff demo records clean
+.PHONY: all netlists test unit signoff demo records crossings mismatch clean
 
 all: netlists cosim
 
@@ -49,6 +49,15 @@ signoff: all
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Longer sweeps, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS := ff_cold_low,ss_hot_high,sf_low,fs_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+
+crossings: all
+	$(SIGNOFF) sim sweeps/crossings.toml loop logfit buffer startup --corner $(CROSSINGS) -j 2
 
 # ------------------------------------------------------------------------------
 # Demonstration
