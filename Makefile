@@ -59,6 +59,9 @@ CROSSINGS := ff_cold_low,ss_hot_high,sf_low,fs_low,ss_rclow_cold,ss_rclow_hot,ff
 crossings: all
 	$(SIGNOFF) sim sweeps/crossings.toml loop logfit buffer startup --corner $(CROSSINGS) -j 2
 
+mismatch: all
+	$(SIGNOFF) sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j 2
+
 # ------------------------------------------------------------------------------
 # Demonstration
 # ------------------------------------------------------------------------------

@@ -50,6 +50,16 @@ def search(read, target=TARGET, codes=CODES):
     return min(candidates, key=lambda candidate: (abs(read(candidate) - target), candidate))
 
 
+def range_left(read, target=TARGET, codes=CODES):
+    """Trim range left below and above the target, from both end codes.
+
+    Both are positive while the target lies inside the range; a negative
+    value says by how much the target lies beyond that end.
+    """
+    ends = read(0), read(codes - 1)
+    return target - min(ends), max(ends) - target
+
+
 class Cached:
     """One reading for each code."""
 
@@ -185,7 +195,9 @@ def main():
         spice = Ngspice(deck, os.path.join(folder, "trim.log"))
         try:
             untrimmed = output(spice, MIDSCALE, vdd) - TARGET
-            code = search(Cached(lambda trial: output(spice, trial, SEARCH_VDD)))
+            searched = Cached(lambda trial: output(spice, trial, SEARCH_VDD))
+            code = search(searched)
+            below, above = range_left(searched)
             trimmed = output(spice, code, vdd) - TARGET
         finally:
             spice.close()
@@ -194,6 +206,8 @@ def main():
         return 1
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"code = {code}")
+    print(f"range_below_mv = {below * 1e3:.4f}")
+    print(f"range_above_mv = {above * 1e3:.4f}")
     print(f"error_mv = {abs(trimmed) * 1e3:.4f}")
     return 0
 

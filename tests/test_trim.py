@@ -73,6 +73,22 @@ def test_target_beyond_the_range_keeps_the_end_code():
     assert trim.search(staircase(-0.300)) == 31
 
 
+def test_range_left_both_orders():
+    # code 16 at 0.910 V in 9 mV steps: 0.766 V at code 0, 1.045 V at code 31
+    below, above = trim.range_left(staircase(0.010))
+    assert below == pytest.approx(0.134)
+    assert above == pytest.approx(0.145)
+    below, above = trim.range_left(staircase(0.010, rising=False))
+    assert below == pytest.approx(0.125)
+    assert above == pytest.approx(0.154)
+
+
+def test_range_left_beyond_an_end_is_negative():
+    below, above = trim.range_left(staircase(0.150))
+    assert below == pytest.approx(-0.006)
+    assert above > 0.2
+
+
 def test_flat_response_fails():
     with pytest.raises(trim.TrimError):
         trim.search(lambda code: 0.9)

@@ -227,39 +227,42 @@ C {devices/lab_pin.sym} -480 -60 0 1 {name=l82 lab=VSS}
 T {8 uA at the mirror current density.
 Weak inversion for gm2 near
 six times gm1.} -390 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -500 100 0 0 {name=RZERO[11:0]
+C {sky130_fd_pr/res_high_po.sym} -500 100 0 0 {name=RZERO[15:0]
 W=1.41
 L=8.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -500 70 0 1 {name=l85 lab=stage1,zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10}
-C {devices/lab_pin.sym} -500 130 0 1 {name=l86 lab=zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,compensation}
+C {devices/lab_pin.sym} -500 70 0 1 {name=l85 lab=stage1,zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,zero11,zero12,zero13,zero14}
+C {devices/lab_pin.sym} -500 130 0 1 {name=l86 lab=zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,zero11,zero12,zero13,zero14,compensation}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l87 lab=VSS}
-T {Nulling resistor, 12 string units, 27 kOhm.
-Above 1/gm2, so the zero sits in the
-left half plane near the output pole.} -410 80 0 0 0.15 0.15 {}
+T {Nulling resistor, 16 string units, 36 kOhm.
+Well above 1/gm2, so the zero sits in the
+left half plane below the output pole.} -410 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 240 0 0 {name=CMILLER
 model=cap_mim_m3_1
-W=29
-L=29
+W=34
+L=34
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -500 210 0 1 {name=l90 lab=compensation}
 C {devices/lab_pin.sym} -500 270 0 1 {name=l91 lab=VOUT}
-T {Miller capacitor, 1.7 pF,
-for a GBW near 2 MHz into 3 pF.} -410 220 0 0 0.15 0.15 {}
+T {Miller capacitor, 2.3 pF, for a GBW
+near 1.6 MHz into 3 pF. Sized with the
+nulling resistor for 69 degrees at ff_hot.} -410 220 0 0 0.15 0.15 {}
 T {Level-shift string} 0 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -760 0 0 {name=RHEAD[24:0]
+C {sky130_fd_pr/res_high_po.sym} 0 -760 0 0 {name=RHEAD[23:0]
 W=1.41
 L=8.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -790 0 1 {name=l95 lab=VOUT,head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17,head18,head19,head20,head21,head22,head23}
-C {devices/lab_pin.sym} 0 -730 0 1 {name=l96 lab=head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17,head18,head19,head20,head21,head22,head23,tap[0]}
+C {devices/lab_pin.sym} 0 -790 0 1 {name=l95 lab=VOUT,head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17,head18,head19,head20,head21,head22}
+C {devices/lab_pin.sym} 0 -730 0 1 {name=l96 lab=head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17,head18,head19,head20,head21,head22,tap[0]}
 C {devices/lab_pin.sym} -20 -760 0 0 {name=l97 lab=VSS}
-T {R0, 25 units from VOUT to tap 0.
+T {R0, 24 units from VOUT to tap 0.
+This centres the trim range on the
+untrimmed spread over corners.
 To re-centre, change the count
 and extend the head list on both pins.} 90 -780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RSTEP[30:0]
