@@ -37,15 +37,23 @@ XP13 PIX13 VPIX pixel iph=100n
 XP14 PIX14 VPIX pixel iph=100n
 XP15 PIX15 VPIX pixel iph=100n
 
-Xdut VDD 0 VREF REFLINE
+* blocks joined as in the top level, with the shift and buffer bias lines opened
+Xcore VDD 0 VREF REFLINE
 + PIX0 PIX1 PIX2 PIX3 PIX4 PIX5 PIX6 PIX7 PIX8 PIX9 PIX10 PIX11 PIX12 PIX13 PIX14 PIX15 ITRIM
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VOUT poise
++ IAMP VLOG VLOG scan_core
+Xbuffer VDD 0 VLOG VOUT VFB VFB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBUF ISHIFT out_buffer
+Xbias VDD 0 IAMP IBIAS IMIRROR ITRIM bias
+VCORE IBUF   IBIAS   0
+VSHIFT IMIRROR ISHIFT 0
 
 .control
 op
-let sense_offset_mv = 1e3 * (v(xdut.xcore.scan) - v(vref))
-let buffer_offset_mv = 1e3 * (v(xdut.vfb) - v(xdut.vlog))
-print sense_offset_mv buffer_offset_mv
+let sense_offset_mv = 1e3 * (v(xcore.scan) - v(vref))
+let buffer_offset_mv = 1e3 * (v(vfb) - v(vlog))
+let shift_mv = 1e3 * (v(vout) - v(vfb))
+let mirror_ratio = i(vshift) / i(vcore)
+let transfer_kohm = 1e-3 * (v(vout) - v(vfb)) / i(vshift)
+print sense_offset_mv buffer_offset_mv shift_mv mirror_ratio transfer_kohm
 .endc
 .end

@@ -38,19 +38,19 @@ C {devices/lab_pin.sym} 320 120 0 0 {name=l19 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 300 150 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {72 kohm sets 0.9 uA at tt} 360 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M3 L=2 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M3 L=4 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l23 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l24 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l25 sig_type=std_logic lab=VDD}
-T {mirror diode through its cascode} 350 -410 0 0 0.2 0.2 {}
+T {mirror diode through its cascode. L 4 um, so M10 matches it to 1.4% (sigma)} 350 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3C L=1 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l26 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l27 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l28 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l29 sig_type=std_logic lab=VDD}
 T {cascode, so the mirror ratio holds over VDD} 350 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M4 L=2 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M4 L=4 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l31 sig_type=std_logic lab=X4}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l32 sig_type=std_logic lab=N2}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} -180 30 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l44 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} -180 0 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {copy of M1} -150 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -650 0 0 {name=MNP L=2 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -650 0 0 {name=MNP L=4 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -680 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -480 -620 0 0 {name=l47 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -520 -650 0 0 {name=l48 sig_type=std_logic lab=N2}
@@ -149,12 +149,12 @@ C {devices/lab_pin.sym} 1720 30 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l92 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l93 sig_type=std_logic lab=VSS}
 T {equal to M1, 1 uA for the buffer} 1750 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M10 L=2 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M10 L=4 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -430 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l95 sig_type=std_logic lab=X10}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l96 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l97 sig_type=std_logic lab=VDD}
-T {equal to M3, 1 uA PTAT for the level shift} 1450 -410 0 0 0.2 0.2 {}
+T {equal to M3, 0.9 uA PTAT for the level shift} 1450 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M10C L=1 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l98 sig_type=std_logic lab=X10}
 C {devices/lab_pin.sym} 1420 -270 0 0 {name=l99 sig_type=std_logic lab=ISHIFT}

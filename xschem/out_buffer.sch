@@ -227,16 +227,16 @@ C {devices/lab_pin.sym} -480 -60 0 1 {name=l82 lab=VSS}
 T {8 uA at the mirror current density.
 Weak inversion for gm2 near
 six times gm1.} -390 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -500 100 0 0 {name=RZERO[15:0]
+C {sky130_fd_pr/res_high_po.sym} -500 100 0 0 {name=RZERO[13:0]
 W=1.41
-L=8.5
+L=10.1
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -500 70 0 1 {name=l85 lab=stage1,zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,zero11,zero12,zero13,zero14}
-C {devices/lab_pin.sym} -500 130 0 1 {name=l86 lab=zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,zero11,zero12,zero13,zero14,compensation}
+C {devices/lab_pin.sym} -500 70 0 1 {name=l85 lab=stage1,zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,zero11,zero12}
+C {devices/lab_pin.sym} -500 130 0 1 {name=l86 lab=zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,zero11,zero12,compensation}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l87 lab=VSS}
-T {Nulling resistor, 16 string units, 36 kOhm.
+T {Nulling resistor, 14 string units, 36 kOhm.
 Well above 1/gm2, so the zero sits in the
 left half plane below the output pole.} -410 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 240 0 0 {name=CMILLER
@@ -251,31 +251,31 @@ T {Miller capacitor, 2.3 pF, for a GBW
 near 1.6 MHz into 3 pF. Sized with the
 nulling resistor for 69 degrees at ff_hot.} -410 220 0 0 0.15 0.15 {}
 T {Level-shift string} 0 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -760 0 0 {name=RHEAD[23:0]
+C {sky130_fd_pr/res_high_po.sym} 0 -760 0 0 {name=RHEAD[18:0]
 W=1.41
-L=8.5
+L=10.1
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -790 0 1 {name=l95 lab=VOUT,head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17,head18,head19,head20,head21,head22}
-C {devices/lab_pin.sym} 0 -730 0 1 {name=l96 lab=head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17,head18,head19,head20,head21,head22,tap[0]}
+C {devices/lab_pin.sym} 0 -790 0 1 {name=l95 lab=VOUT,head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17}
+C {devices/lab_pin.sym} 0 -730 0 1 {name=l96 lab=head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17,tap[0]}
 C {devices/lab_pin.sym} -20 -760 0 0 {name=l97 lab=VSS}
-T {R0, 24 units from VOUT to tap 0.
+T {R0, 19 units from VOUT to tap 0.
 This centres the trim range on the
 untrimmed spread over corners.
 To re-centre, change the count
 and extend the head list on both pins.} 90 -780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RSTEP[30:0]
 W=1.41
-L=8.5
+L=10.1
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l100 lab=tap[0:30]}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l101 lab=tap[1:31]}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l102 lab=VSS}
-T {31 step units, 2.24 kOhm each,
-8.9 mV at 4 uA. Every string
+T {31 step units, 2.55 kOhm each, 9.1 mV
+at the 3.6 uA string current. Every string
 resistor is the same unit so ratios track.} 90 -620 0 0 0.15 0.15 {}
 T {Trim complements} 0 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MINVP[4:0]
