@@ -229,7 +229,7 @@ Weak inversion for gm2 near
 six times gm1.} -390 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} -500 100 0 0 {name=RZERO[13:0]
 W=1.41
-L=10.1
+L=10.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -253,7 +253,7 @@ nulling resistor for 69 degrees at ff_hot.} -410 220 0 0 0.15 0.15 {}
 T {Level-shift string} 0 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -760 0 0 {name=RHEAD[18:0]
 W=1.41
-L=10.1
+L=10.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -267,14 +267,14 @@ To re-centre, change the count
 and extend the head list on both pins.} 90 -780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RSTEP[30:0]
 W=1.41
-L=10.1
+L=10.35
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l100 lab=tap[0:30]}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l101 lab=tap[1:31]}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l102 lab=VSS}
-T {31 step units, 2.55 kOhm each, 9.1 mV
+T {31 step units, 2.6 kOhm each, 9.3 mV
 at the 3.6 uA string current. Every string
 resistor is the same unit so ratios track.} 90 -620 0 0 0.15 0.15 {}
 T {Trim complements} 0 -440 0 0 0.3 0.3 {}
