@@ -122,3 +122,120 @@ outside sign-off, which are not kept in the project.
 4.2 Netlister exit code
    xschem exits with code 10 after writing a good netlist. The Makefile
    checks the written .subckt line instead of the exit code.
+
+7 Corners, mismatch and margins
+-------------------------------
+
+The notes below come from the crossed-corner and mismatch sweeps (`make
+crossings`, `make mismatch`) and from block runs of the buffer bench. A block
+run is a copy of the buffer bench's sign-off deck at one corner, with the
+out_buffer netlist edited, run by ngspice with the sign-off start-up file and
+measured by `scripts/measure.py buffer`. Those decks are not kept.
+
+7.1 Buffer margin of 58.5 degrees at ff_hot
+   The buffer held its 55 degree limit at every corner, but with 58.5 degrees
+   at ff_hot and 56.4 degrees at ss with res and cap low and 85 C (`make
+   crossings` at commit 9f63947). With res and cap low the Miller capacitor
+   is smallest while the bias current, and with it gm1, is largest, so the
+   crossover moves towards the output pole and the sense tree's pole. The
+   block runs below were made at ff_hot and at ss_rclow_hot on the design of
+   commit 9f63947 (Cc 29 x 29 um, nulling resistor of 12 units of 8.5 um).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - ff_hot (deg)
+        - ss_rclow_hot (deg)
+        - Unity gain at ff_hot (MHz)
+      * - none
+        - 58.5
+        - 56.4
+        - 2.16
+      * - Cc 36 x 36 um
+        - 70.9
+        - 68.7
+        - 1.62
+      * - nulling resistor of 15.5 units
+        - 63.9
+        - 61.7
+        - 2.25
+      * - nulling resistor of 8.5 units
+        - 52.7
+        - 50.6
+        - 2.10
+      * - second stage at 1.5 times the current
+        - 66.2
+        - 64.3
+        - 2.25
+      * - Cc 33 x 33 um, 16 units
+        - 72.5
+        - 70.6
+        - 1.92
+      * - Cc 34 x 34 um, 16 units
+        - 74.3
+        - 72.4
+        - 1.85
+      * - Cc 36 x 36 um, 14 units
+        - 74.4
+        - 72.3
+        - 1.67
+      * - Cc 36 x 36 um, 16 units
+        - 77.8
+        - 75.8
+        - 1.72
+      * - Cc 33 x 33 um, 18 units
+        - 75.6
+        - 73.7
+        - 1.99
+
+   A larger second stage costs 6 uA and still misses 69 degrees. Cc of
+   34 x 34 um (2.3 pF) with a nulling resistor of 36 kOhm was kept, which
+   gave 70.4 degrees at ss_rclow_cold, the lowest of the crossings, in the
+   same block runs. The resistor is now 14 units of the longer string unit of
+   7.3 (38 kOhm).
+
+7.2 Trim range ran out at ff_hot
+   In the trim bench at ff_hot (`signoff sim signoff/poise.toml trim --corner
+   ff_hot`, commit 9f63947) sample 8 read 132.7 mV before trim, took code 0
+   and was left 6.5 mV above 0.9 V at 1.8 V, and 6.85 mV at 1.98 V. The
+   supply moved VOUT by only 0.5 mV at code 16, so the error was the end of
+   the range. R0 was cut from 25 to 24 units, and the next run (below) left
+   no ff_hot sample at the end of the range.
+
+7.3 Trim range ran out at ss_cold over 30 samples
+   The first `make mismatch` (commit 92c9f6e) missed the trimmed output row
+   in 4 of 180 runs, at worst 9.72 mV at ss_cold and 1.62 V (sample 4). That
+   sample read -127.0 mV before trim, took code 31 and lay 9.1 mV beyond the
+   top of the range. Two causes were found.
+
+   - The trim step was 7.8 mV, not the 8.93 mV of the design. The string
+     carries four times the 0.89 uA bias current, 3.57 uA and not 4 uA. A
+     trim run at tt without mismatch (`scripts/trim.py` run by hand with the
+     sign-off header of tt and its mismatch switch off, same commit) read a
+     range of -125 to +117 mV about code 16, short of the specification's
+     plus or minus 120 mV upwards.
+   - The spread before trim has a sigma of 16.3 mV at every corner. The
+     offset bench (`signoff sim sweeps/mismatch.toml offset --corner tt
+     --samples 30`, same design) split it into the sense OTA offset (sigma
+     12.2 mV), the level shift (sigma 9.0 mV, with the ratio of the shift
+     current to the bias core current at sigma 2.45%) and the buffer offset
+     (sigma 3.3 mV).
+     A sample with a low shift current also has a short step, so the range
+     shrinks where it is needed most.
+
+   The string unit was lengthened from 8.5 to 10.1 um and R0 cut to 19
+   units, which keeps the shift at code 16 and gives a step of 9.09 mV. The
+   bias mirror devices M3, M4, M10 and MNP went from W 16 L 2 um to W 32 L 4
+   um, which cut the shift's sigma to 5.0 mV and the current ratio's to
+   1.38%. The second `make mismatch` (commit a67a821) met the row in all 180
+   runs, at worst 5.15 mV, but left only 2.2 mV of range above the lowest
+   ss_cold sample against 17.0 mV below the highest ff_hot sample. The unit
+   was then lengthened to 10.35 um (step 9.3 mV), which centres the range on
+   that spread.
+
+7.4 Sense OTA offset (open)
+   The sense OTA's offset, SCAN against VREF at 100 nA, has a sigma of 11.1
+   to 13.3 mV over 30 samples at tt, ss_cold and ff_hot, and is the largest
+   part of the spread before trim. It comes from `log_amp`, which is not
+   changed in this step.

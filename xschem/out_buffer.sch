@@ -236,7 +236,7 @@ mult=1}
 C {devices/lab_pin.sym} -500 70 0 1 {name=l85 lab=stage1,zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,zero11,zero12}
 C {devices/lab_pin.sym} -500 130 0 1 {name=l86 lab=zero0,zero1,zero2,zero3,zero4,zero5,zero6,zero7,zero8,zero9,zero10,zero11,zero12,compensation}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l87 lab=VSS}
-T {Nulling resistor, 14 string units, 36 kOhm.
+T {Nulling resistor, 14 string units, 38 kOhm.
 Well above 1/gm2, so the zero sits in the
 left half plane below the output pole.} -410 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 240 0 0 {name=CMILLER
@@ -274,8 +274,8 @@ mult=1}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l100 lab=tap[0:30]}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l101 lab=tap[1:31]}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l102 lab=VSS}
-T {31 step units, 2.6 kOhm each, 9.3 mV
-at the 3.6 uA string current. Every string
+T {31 step units, 2.7 kOhm each, 9.3 mV
+at the 3.5 uA string current. Every string
 resistor is the same unit so ratios track.} 90 -620 0 0 0.15 0.15 {}
 T {Trim complements} 0 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MINVP[4:0]
