@@ -62,6 +62,11 @@ user plus system time of the whole make target on this machine.
      - commit a1ede0a
      - not timed
      - not timed
+   * - S4
+     - `signoff sim signoff/poise.toml frame --corner tt,ss_hot -j 2`
+     - commit a1ede0a
+     - not timed
+     - not timed
    * - B0
      - `signoff sim signoff/poise.toml buffer --corner tt,ss_cold,ss_hot,ff_hot` and `signoff sim signoff/poise.toml trim --corner ff_hot`
      - commit 9f63947
@@ -613,6 +618,15 @@ below at the four sign-off corners, before (commit 9f63947) and after.
      - 
      - 19.6
      - S3, README
+   * - Scanned frame against held pixels (mV)
+     - at most 3
+     - 
+     - below 0.001
+     - 
+     - below 0.001
+     - 
+     - below 0.001
+     - S4, README
    * - Bias start-up (us)
      - at most 20
      - 
@@ -623,17 +637,16 @@ below at the four sign-off corners, before (commit 9f63947) and after.
      - 2.21 at ss_hot
      - S1, README
 
-Both aims are met at every sign-off corner and every crossing: the buffer
-keeps at least 76.2 degrees at the sign-off corners and 72.2 degrees at the
-crossings, and the trimmed output is at most 4.98 mV over 180 runs. The buffer
-now has a Miller capacitor of 34 x 34 um (2.3 pF) and a nulling resistor of
-38 kOhm, which lowers its unity-gain frequency at ff_hot from 2.16 to
-1.89 MHz. Settling, set by the sense loop, moves by at most 0.07 us. The sense
-loop's margin at 5 uA fell by 0.9 to 2.5 degrees and is 64.2 degrees at
-ff_hot, still more than a quarter above its limit. At tt the
-trimmed output grew from 2.71 to 4.45 mV over the row's 8 samples, because the
-trim step grew from 7.8 to 9.3 mV (section 5). The attempts that led here are
-recorded in the design failures, section 7.
+Both aims are met. The buffer keeps at least 76.2 degrees at the sign-off
+corners and 72.2 degrees at the crossings, and the trimmed output is at most
+4.98 mV over the 180 runs of M1. The buffer now has a Miller capacitor of
+34 x 34 um (2.3 pF) and a nulling resistor of 38 kOhm, which lowers its
+unity-gain frequency at ff_hot from 2.16 to 1.89 MHz. Settling, set by the
+sense loop, moves by at most 0.07 us. The sense loop's margin at 5 uA fell by
+0.9 to 2.5 degrees and is 64.2 degrees at ff_hot, still more than a quarter
+above its limit. At tt the trimmed output grew from 2.71 to 4.45 mV over the
+row's 8 samples, because the trim step grew from 7.8 to 9.3 mV (section 5).
+The attempts that led here are recorded in the design failures, section 7.
 
 5 Trim range
 ------------
@@ -641,13 +654,12 @@ recorded in the design failures, section 7.
 The level shift is VOUT - VFB = 4 I R (19 + code), where I is the shift
 current copied from the bias core (0.87 uA at tt), R the string unit
 (res_high_po, W 1.41 um, L 10.35 um, about 2.7 kOhm) and 19 units lie between
-VOUT and tap 0. The buffer holds VFB at VLOG. The step
-is therefore a ratio of res_high_po resistors times n UT, as the shift is, and
-does not follow the resistor corner. A trim run at tt without mismatch
-(`scripts/trim.py` run by hand with the sign-off header of tt, its mismatch
-switch off and the netlists of commit a1ede0a) read 9.29 mV a step and VOUT
-at code 16 11.0 mV above 0.9 V, a range of -148.7 to +139.4 mV about code 16.
-The specification asks for at least plus or minus 120 mV. The untrimmed
-spread of run M1 (-124.9 to +136.1 mV) leaves at least 12 mV of range at each
-end. The step also bounds the trimmed output to half a step, 4.7 mV, before
-the supply's share.
+VOUT and tap 0. The buffer holds VFB at VLOG. The step is therefore a ratio of
+res_high_po resistors times n UT, as the shift is, and does not follow the
+resistor corner. A trim run at tt without mismatch (`scripts/trim.py` run by
+hand with the sign-off header of tt, its mismatch switch off and the netlists
+of commit a1ede0a) read 9.29 mV a step and VOUT at code 16 11.0 mV above
+0.9 V, a range of -148.7 to +139.4 mV about code 16. The specification asks
+for at least plus or minus 120 mV. The untrimmed spread of run M1 (-124.9 to
++136.1 mV) leaves at least 12 mV of range at each end. The step also bounds
+the trimmed output to half a step, 4.7 mV, before the supply's share.
