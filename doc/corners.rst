@@ -488,8 +488,6 @@ VREF), the buffer offset (VFB against VLOG) and the level shift (VOUT against
 VFB). Its results over the same 30 samples of run M1 are given below as mean,
 sigma and extremes.
 
-The figures are given as mean, sigma and extremes.
-
 .. list-table::
    :header-rows: 1
 
@@ -515,7 +513,8 @@ The offset bench runs at each corner's own supply and temperature (ss_cold at
 offset moves VLOG, and so VOUT, one for one, and it is the largest part of the
 spread before trim (sigma 15.5 mV in all). The level shift's sigma of 5.5 mV
 comes mostly from the ratio of the shift current to the bias core current
-(sigma 1.4% at tt), that is from the match of M10 to M3 in the bias.
+(sigma 1.4% at tt), that is from the bias mirrors that copy it (M10 against
+M3, M9 against M1).
 
 4 Margins
 ---------
