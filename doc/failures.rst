@@ -134,8 +134,8 @@ measured by `scripts/measure.py buffer`. Those decks are not kept.
 
 7.1 Buffer margin of 58.5 degrees at ff_hot
    The buffer held its 55 degree limit at every corner, but with 58.5 degrees
-   at ff_hot and 56.4 degrees at ss with res and cap low and 85 C (`make
-   crossings` at commit 9f63947). With res and cap low the Miller capacitor
+   at ff_hot and 56.4 degrees at ss_rclow_hot (ss, 1.62 V, 85 C, res and cap
+   low; `make crossings` at commit 9f63947). With res and cap low the Miller capacitor
    is smallest while the bias current, and with it gm1, is largest, so the
    crossover moves towards the output pole and the sense tree's pole. The
    block runs below were made at ff_hot and at ss_rclow_hot on the design of
@@ -200,8 +200,9 @@ measured by `scripts/measure.py buffer`. Those decks are not kept.
    ff_hot`, commit 9f63947) sample 8 read 132.7 mV before trim, took code 0
    and was left 6.5 mV above 0.9 V at 1.8 V, and 6.85 mV at 1.98 V. The
    supply moved VOUT by only 0.5 mV at code 16, so the error was the end of
-   the range. R0 was cut from 25 to 24 units, and the next run (below) left
-   no ff_hot sample at the end of the range.
+   the range. R0 was cut from 25 to 24 units. In the next run (7.3) one
+   ff_hot sample of 30 still took code 0, 4.6 mV beyond the bottom of the
+   range, and was left at 4.95 mV.
 
 7.3 Trim range ran out at ss_cold over 30 samples
    The first `make mismatch` (commit 92c9f6e) missed the trimmed output row
@@ -220,15 +221,14 @@ measured by `scripts/measure.py buffer`. Those decks are not kept.
      --samples 30`, same design) split it into the sense OTA offset (sigma
      12.2 mV), the level shift (sigma 9.0 mV, with the ratio of the shift
      current to the bias core current at sigma 2.45%) and the buffer offset
-     (sigma 3.3 mV).
-     A sample with a low shift current also has a short step, so the range
-     shrinks where it is needed most.
+     (sigma 3.3 mV). A sample with a low shift current also has a short
+     step, so the range shrinks where it is needed most.
 
    The string unit was lengthened from 8.5 to 10.1 um and R0 cut to 19
    units, which keeps the shift at code 16 and gives a step of 9.09 mV. The
    bias mirror devices M3, M4, M10 and MNP went from W 16 L 2 um to W 32 L 4
    um, which cut the shift's sigma to 5.0 mV and the current ratio's to
-   1.38%. The second `make mismatch` (commit a67a821) met the row in all 180
+   1.38% in the same offset run. The second `make mismatch` (commit a67a821) met the row in all 180
    runs, at worst 5.15 mV, but left only 2.2 mV of range above the lowest
    ss_cold sample against 17.0 mV below the highest ff_hot sample. The unit
    was then lengthened to 10.35 um (step 9.3 mV), which centres the range on
