@@ -201,8 +201,8 @@ measured by `scripts/measure.py buffer`. Those decks are not kept.
    and was left 6.5 mV above 0.9 V at 1.8 V, and 6.85 mV at 1.98 V. The
    supply moved VOUT by only 0.5 mV at code 16, so the error was the end of
    the range. R0 was cut from 25 to 24 units. In the next run (7.3) one
-   ff_hot sample of 30 still took code 0, 4.6 mV beyond the bottom of the
-   range, and was left at 4.95 mV.
+   ff_hot sample of 30 still lay 4.6 mV beyond the bottom of the range, but
+   every ff_hot run met the row (at worst 4.95 mV).
 
 7.3 Trim range ran out at ss_cold over 30 samples
    The first `make mismatch` (commit 92c9f6e) missed the trimmed output row
