@@ -37,7 +37,7 @@ XP13 PIX13 VPIX pixel iph=100n
 XP14 PIX14 VPIX pixel iph=100n
 XP15 PIX15 VPIX pixel iph=100n
 
-* blocks joined as in the top level, with the shift and buffer bias lines opened
+* blocks as in the top level, with zero-volt sources reading the bias lines
 Xcore VDD 0 VREF REFLINE
 + PIX0 PIX1 PIX2 PIX3 PIX4 PIX5 PIX6 PIX7 PIX8 PIX9 PIX10 PIX11 PIX12 PIX13 PIX14 PIX15 ITRIM
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16
