@@ -11,7 +11,7 @@ SIGNOFF    ?= signoff
 
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: all netlists layout test unit signoff demo records clean
+.PHONY: all netlists layout test unit signoff demo records crossings mismatch clean
 
 all: netlists cosim layout
 
@@ -70,6 +70,18 @@ signoff: all
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Longer sweeps, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS := ff_cold_low,ss_hot_high,sf_low,fs_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+
+crossings: all
+	$(SIGNOFF) sim sweeps/crossings.toml loop logfit buffer startup --corner $(CROSSINGS) -j 2
+
+mismatch: all
+	$(SIGNOFF) sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j 2
 
 # ------------------------------------------------------------------------------
 # Demonstration
