@@ -251,16 +251,16 @@ T {Miller capacitor, 2.3 pF, for a GBW
 near 1.6 MHz into 3 pF. Sized with the
 nulling resistor for 69 degrees at ff_hot.} -410 220 0 0 0.15 0.15 {}
 T {Level-shift string} 0 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -760 0 0 {name=RHEAD[18:0]
+C {sky130_fd_pr/res_high_po.sym} 0 -760 0 0 {name=RHEAD[13:0]
 W=1.41
 L=10.35
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -790 0 1 {name=l95 lab=VOUT,head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17}
-C {devices/lab_pin.sym} 0 -730 0 1 {name=l96 lab=head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,head13,head14,head15,head16,head17,tap[0]}
+C {devices/lab_pin.sym} 0 -790 0 1 {name=l95 lab=VOUT,head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12}
+C {devices/lab_pin.sym} 0 -730 0 1 {name=l96 lab=head0,head1,head2,head3,head4,head5,head6,head7,head8,head9,head10,head11,head12,tap[0]}
 C {devices/lab_pin.sym} -20 -760 0 0 {name=l97 lab=VSS}
-T {R0, 19 units from VOUT to tap 0.
+T {R0, 14 units from VOUT to tap 0.
 This centres the trim range on the
 untrimmed spread over corners.
 To re-centre, change the count
