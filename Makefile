@@ -75,13 +75,14 @@ signoff: all
 # Longer sweeps, outside CI
 # ------------------------------------------------------------------------------
 
-CROSSINGS := ff_cold_low,ss_hot_high,sf_low,fs_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+SWEEP_JOBS ?= 2
+CROSSINGS  := ff_cold_low,ss_hot_high,sf_low,fs_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 
 crossings: all
-	$(SIGNOFF) sim sweeps/crossings.toml loop logfit buffer startup --corner $(CROSSINGS) -j 2
+	$(SIGNOFF) sim sweeps/crossings.toml loop logfit buffer startup --corner $(CROSSINGS) -j $(SWEEP_JOBS)
 
 mismatch: all
-	$(SIGNOFF) sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j 2
+	$(SIGNOFF) sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j $(SWEEP_JOBS)
 
 # ------------------------------------------------------------------------------
 # Demonstration
