@@ -419,3 +419,16 @@ measured by `scripts/measure.py buffer`. Those decks are not kept.
    to 13.3 mV over 30 samples at tt, ss_cold and ff_hot, and is the largest
    part of the spread before trim. It comes from `log_amp`, which is not
    changed in this step.
+
+7.5 Trim range after the feedback device change
+   Widening the feedback device to W/L 1000 (note 1.7) raised VLOG, and
+   with it VOUT before trim, by about 28 mV at every corner. A whole
+   `signoff run signoff/poise.toml` at commit b5543b5, which still had the
+   first string, missed the trimmed output row at ff_hot in 12 of 48 runs,
+   at worst 39.9 mV (1.98 V, sample 8, code 0, 159.1 mV before trim). On
+   the string of note 7.3, R0 was then cut from 19 to 14 units. The trim
+   bench with the row's 8 samples (`signoff sim signoff/poise.toml trim
+   --corner ss_cold,ff_hot,tt`, commit 027adca) read -124.7 to +127.9 mV
+   before trim and at worst 5.35 mV after, with at least 17.8 mV of range
+   left above the lowest ss_cold sample and 18.3 mV below the highest
+   ff_hot one.
