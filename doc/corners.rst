@@ -364,8 +364,9 @@ listed below.
 
 The thinnest figure is the sense-loop margin at 5 uA with the passives low at
 85 C, where the OTA tail, a copy of the bias current, is largest against
-the slow transistors. Log conformity at ff and -20 C, which read 5.43 mV
-before the feedback device was widened (run C1), now reads 3.96 mV.
+the slow transistors. Log conformity at ff and -20 C read 5.43 mV on the
+schematic before the feedback device was widened (`make crossings` at commits
+9f63947 and a1ede0a) and now reads 3.96 mV.
 
 3 Mismatch
 ----------
@@ -474,9 +475,10 @@ sigma and extremes.
 The offset bench runs at each corner's own supply and temperature (ss_cold at
 -20 C and 1.62 V, ff_hot at 85 C and 1.98 V), not at 27 C. The sense OTA's
 offset moves VLOG, and so VOUT, one for one, and it is the largest part of the
-spread before trim. It comes mostly from the OTA's nfet mirror (1/0.5 um),
-whose short channel keeps the mirror pole above the sense loop's crossover at
-5 uA. The level shift's sigma of 4.7 mV comes mostly from the bias mirrors
+spread before trim. Its split between the input pair (40/0.35 um) and the
+nfet mirror (1/0.5 um) was not simulated. By area the mirror should carry most
+of it, and its short channel is kept because it holds the mirror pole above
+the sense loop's crossover at 5 uA (design failures, note 1.3). The level shift's sigma of 4.7 mV comes mostly from the bias mirrors
 that copy the shift current.
 
 4 Margins
