@@ -1,6 +1,19 @@
 # POISE
 
-POISE is a hard macro on SKY130 that scans a column of sixteen photodiode pixels, and a seventeenth trim position, onto one logarithmic output for a wearable pulse-oximetry chip. It works by current-mode scanning at virtual ground. Every pixel sources its photocurrent into one of two wires held at 0.60 V: the selected pixel into the scan line, which a logarithmic current-sense amplifier holds at virtual ground, and the other sixteen positions into the reference line, which a pin holds. No photodiode changes voltage when it is selected, so each pixel settles against the feedback device's conductance and not by recharging a column. The technique is that of Mead and Delbrück, "Scanners for Visualizing Activity of Analog VLSI Circuitry", sections 2.4 and 4.2.
+POISE is a hard macro on SKY130 that scans a column of sixteen photodiode pixels, and a seventeenth trim position, onto one logarithmic output for a wearable pulse-oximetry chip. It works by current-mode scanning at virtual ground. Every pixel sources its photocurrent into one of two wires held at 0.60 V: the selected pixel into the scan line, which a logarithmic current-sense amplifier holds at virtual ground, and the other sixteen positions into the reference line, which a pin holds. No photodiode changes voltage when it is selected (section 6 gives the exception, a bright step at the slow corner), so each pixel settles against the feedback device's conductance and not by recharging a column. The technique is that of Mead and Delbrück, "Scanners for Visualizing Activity of Analog VLSI Circuitry", sections 2.4 and 4.2.
+
+The pins of `poise` are listed below. The sequencer adds CLK, RST_N and HOLD as inputs and FRAME as an output, and drives SEL.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 V | one supply for the analog blocks and the select drivers |
+| PIX[15:0] | current in | held at VREF | pixel currents, 20 nA to 5 uA, sourced into the pin |
+| ITRIM | current in | held at VREF | trim position, 100 nA during trim, open in the field |
+| VREF | analog in | 0.60 V through 10 ohm | sense amplifier reference |
+| REFLINE | analog | 0.60 V through 10 ohm | reference line, returns up to 80 uA |
+| SEL[16:0] | digital in | VSS or VDD | position k on SCAN when high |
+| TRIM[4:0] | digital in | VSS or VDD | level-shift code, 16 is mid-scale |
+| VOUT | analog out | 0.49 to 1.26 V over corners, before trim | logarithmic output, 0.9 V at 100 nA and 27 C after trim, falls with current |
 
 ## 1 Block diagram
 
@@ -13,74 +26,110 @@ POISE is a hard macro on SKY130 that scans a column of sixteen photodiode pixels
  CLK, RST_N, HOLD --> scan_sequencer (SystemVerilog, d_cosim) --> FRAME
 ```
 
-The blocks are listed below.
+The blocks are listed below. The schematics are the sources and are edited in xschem.
 
 | Block | Source | Contents |
 |---|---|---|
-| `steer_array` | xschem/steer_array.sch | 17 nfet_01v8 switch pairs to SCAN and REFLINE, make-before-break from a local delay |
-| `log_amp` | xschem/log_amp.sch | pfet-input single-stage OTA, pfet_01v8_lvt feedback device in its own n-well, C_FF on cap_mim_m3_1 |
-| `scan_core` | xschem/scan_core.sch | `steer_array` and `log_amp` with wire estimates, the cell to be drawn |
+| `steer_slice` | xschem/steer_slice.sch | one position: nfet_01v8 switches to SCAN and REFLINE, make-before-break gates from a local delay |
+| `steer_array` | xschem/steer_array.sch | 17 slices as the vector instance xslice[16:0], position 16 on ITRIM |
+| `log_amp` | xschem/log_amp.sch | pfet-input single-stage OTA, pfet_01v8_lvt feedback device (W/L 1000) in its own n-well, C_FF on cap_mim_m3_1 |
+| `scan_core` | xschem/scan_core.sch, layout/scan_core.tcl | `steer_array` and `log_amp`, the drawn cell |
 | `out_buffer` | xschem/out_buffer.sch | two-stage Miller OTA follower into 3 pF, 5-bit res_high_po level shift with force and sense tap trees |
 | `bias` | xschem/bias.sch | weak-inversion beta multiplier with cascodes and start-up, keep-alive of 1 to 2 nA into position 16 |
 | `poise` | spice/poise.spice | top level joining the three leaf cells |
 | `scan_sequencer` | rtl/scan_sequencer.sv | one-hot token over 17 positions, reload, synchronised reset release and HOLD |
 
-The schematics are the sources and are edited in xschem.
+## 2 Layout
 
-## 2 Results
+`scan_core` is drawn by layout/scan_core.tcl with Magic's device generators and is built into build/layout by `make layout`. The 17 slices sit in a row under the SCAN bus (metal 3), with the VDD, REFLINE and VSS rails below them, so no select line crosses SCAN and REFLINE is metal only. The sense OTA's input pair is split A B B A over two columns with shorted dummies at the ends, its mirror is interdigitated, C_FF has its top plate on SCAN, and the feedback device has its own n-well tapped to SCAN inside a VSS guard ring. The picture below is rendered from the GDS by scripts/render_layout.py (`make doc/scan_core_layout.png`).
 
-The table below holds every row of the specification with its figure at each corner. The figures come from `make test` (`signoff run signoff/poise.toml`) on commit 06cb1cd, run on 2026-12-19 on 8 cores in 13 minutes, and all of them are simulated on the schematic netlists (junction areas and estimated wire loads, no extraction yet). The verdict of that run was SIGNOFF OPEN: every row that is built is met, and the rows of parts not yet built stand in signoff/pending.
+![scan_core layout](doc/scan_core_layout.png)
+
+The figures of the drawn core are listed below, from `signoff run signoff/core.toml` in the CI run of section 3 (SIGNOFF PASS). SCAN's capacitance was summed from the extracted netlist of that run.
+
+| Figure | Value |
+|---|---|
+| Area | 24,476 um2 |
+| DRC errors, Magic full rules and KLayout deck | 0 |
+| LVS | match |
+| SCAN extracted capacitance | 176 fF (128 fF to VSS, 23 fF to VLOG) |
+| Sense-loop margin on the core alone, position 8 at 20 nA (at least 50 deg) | 76.7 deg tt, 78.0 deg ss_hot, 79.8 deg ff_hot |
+| Both switch gates of slice 8 below 1.4 V on a select edge | 0 ns at every corner |
+
+Most of SCAN's capacitance is the 232 um metal-3 bus and the feedback device's n-well, which the architecture's budget of 20 fF for the wiring did not count.
+
+## 3 Results
+
+The table below holds every row of the specification with its figure at each corner. The figures come from `.ci/run` on a clean clone of commit 91705c3 with an empty HOME and CI=true, run on 2026-12-20 on 8 cores in 457 s (about 48 CPU minutes). Its verdicts were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/poise.toml, where every built row is met and the rows of parts not yet built stand in signoff/pending. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Settling, 5 uA to 20 nA and back, to 3 mV (us) | at most 12 | 2.80 | 2.99 | 3.45 | 2.64 | met | schematic |
-| Settling, stretch (us) | at most 8 | 2.80 | 2.99 | 3.45 | 2.64 | met | schematic |
-| Log conformity, 20 nA to 5 uA (mV) | at most 6 | 4.34 | 5.12 | 3.94 | 3.99 | met | schematic |
-| Crosstalk at 85 C (mV) | at most 4 | below 0.001 | | below 0.001 | below 0.001 | met | schematic |
-| Crosstalk, stretch (mV) | at most 2 | below 0.001 | | below 0.001 | below 0.001 | met | schematic |
-| Output at 100 nA after trim, 27 C, 1.62 and 1.98 V, 8 mismatch samples (mV) | at most 8 | 2.71 | 3.99 | | 6.85 | met | schematic |
-| Output at 100 nA before trim, same runs (mV) | printed | -14.5 to 32.6 | -113.2 to -66.7 | | 84.8 to 132.7 | printed | schematic |
-| Supply current while scanning (uA) | at most 120 | 19.6 | | | | met | schematic |
-| Sense-loop phase margin at 20 nA (deg) | at least 50 | 72.2 | 65.7 | 74.3 | 77.4 | met | schematic |
-| Sense-loop phase margin at 5 uA (deg) | at least 50 | 70.5 | 74.0 | 69.8 | 66.7 | met | schematic |
-| Buffer phase margin into 3 pF (deg) | at least 55 | 61.8 | 62.7 | 63.3 | 58.5 | met | schematic |
-| Bias start-up after a supply ramp (us) | at most 20 | 0.36 | 1.65 | 2.21 | 0.00 | met | schematic |
-| Scanned frame against held pixels, typical (mV) | at most 3 | below 0.001 | | | | met | schematic |
-| Scanned frame against held pixels (mV) | at most 3 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met | schematic |
+| Settling, 5 uA to 20 nA and back, to 3 mV (us) | at most 12 | 4.23 | 4.38 | 5.09 | 4.08 | met | extracted core |
+| Settling, stretch (us) | at most 8 | 4.23 | 4.38 | 5.09 | 4.08 | met | extracted core |
+| Log conformity, 20 nA to 5 uA (mV) | at most 6 | 3.09 | 3.67 | 2.84 | 2.86 | met | extracted core |
+| Crosstalk at 85 C, scanned, 12 us into the slot (mV) | at most 4 | below 0.001 | | below 0.001 | below 0.001 | met | extracted core |
+| Crosstalk, stretch (mV) | at most 2 | below 0.001 | | below 0.001 | below 0.001 | met | extracted core |
+| Crosstalk at 85 C, operating points (mV) | printed | below 0.001 | | below 0.001 | below 0.001 | printed | extracted core |
+| Output at 100 nA after trim, 27 C, 1.62 and 1.98 V, 8 mismatch samples (mV) | at most 8 | 5.35 | 5.18 | | 4.65 | met | extracted core |
+| Output at 100 nA before trim, same runs (mV) | printed | -23.9 to 25.0 | -124.7 to -77.1 | | 77.6 to 127.9 | printed | extracted core |
+| Supply current while scanning (uA) | at most 120 | 19.6 | | | | met | extracted core |
+| Sense-loop phase margin at 20 nA (deg) | at least 50 | 74.3 | 67.4 | 76.1 | 80.0 | met | extracted core |
+| Sense-loop phase margin at 5 uA (deg) | at least 50 | 66.7 | 71.6 | 65.1 | 61.2 | met | extracted core |
+| Buffer phase margin into 3 pF (deg) | at least 55 | 86.1 | 86.0 | 88.3 | 83.4 | met | schematic |
+| Bias start-up after a supply ramp (us) | at most 20 | 0.74 | 2.28 | 1.30 | 0.00 | met | schematic |
+| Scanned frame against held pixels, typical (mV) | at most 3 | below 0.001 | | | | met | extracted core |
+| Scanned frame against held pixels (mV) | at most 3 | below 0.001 | below 0.001 | 0.005 | below 0.001 | met | extracted core |
+| Up step, SCAN peak (V) | printed | 0.95 | 0.83 | 0.89 | 0.97 | printed | extracted core |
+| Up step, selected pixel node peak (V) | printed | 0.98 | 2.10 | 1.84 | 0.98 | printed | extracted core |
+| Up step, VOUT against its final direction (mV) | printed | 89.9 | 65.4 | 85.1 | 108.2 | printed | extracted core |
 | Model against transistors (mV) | at most 8 | | | | | pending, model not built | model |
 | Sequencer bench, failed checks | 0 | 0 | | | | met | RTL |
 | Sequencer outputs unknown after reset | 0 | | | | | pending, reset test not built | RTL |
 | Routed sequencer violations | 0 | | | | | pending, flow not built | layout |
 | Setup and hold slack of the sequencer (ns) | at least 0 | | | | | pending, flow not built | layout |
 
-The extracted rows (settling, log conformity and crosstalk after layout) wait for the drawing of `scan_core`. The frame error is far below the limit because every slot has settled to well under 1 uV by its 12 us reading. The trim search holds the output within 4.5 mV at 1.8 V, and the rest of the trimmed error is the supply change to 1.62 or 1.98 V with mismatch. A bias with its start-up device disconnected and a steering array with its select polarity swapped are planted as faults, and the run caught both: the faulted bias read 30 us, the whole window, at every corner, and the faulted array 305.8 to 308.6 mV of crosstalk.
+The three planted faults were caught in the same run. With the select polarity swapped in the slice schematic and in the drawn slice, crosstalk read 286.3 to 288.8 mV. With the start-up device of the bias disconnected, start-up read 30 us, the whole window, at every corner. With the feedback device's n-well tapped to VDD in the layout, LVS failed.
 
-## 3 Use
+The crossed corners (process against supply, temperature and the passives) and 30 mismatch samples of the trim and of both amplifier offsets are recorded in doc/corners.rst. No block missed a row at a crossing. Over 180 trim runs the trimmed output is at most 5.35 mV.
 
-Two commands are provided.
+## 4 Use
+
+The commands are listed below.
 
 | Command | Action |
 |---|---|
-| `make demo` | scans one frame at the typical corner and prints each pixel's output |
-| `make test` | builds the netlists and the co-simulation library, runs the unit tests, and runs `signoff run` on each configuration in signoff/ |
+| `make demo` | scans one frame at the typical corner, prints each position's current, scanned and static output, and plots the frame into build/demo_frame.png |
+| `make test` | builds the netlists, the layout and the co-simulation library, runs the unit tests, and runs `signoff run` on each configuration in signoff/ |
+| `make crossings` | runs the loop, logfit, buffer and startup benches at eight crossed corners (about 20 CPU minutes) |
+| `make mismatch` | runs the production trim and the offset bench with 30 mismatch samples at tt, ss_cold and ff_hot (about 90 CPU minutes) |
+| `make layout` | draws `scan_core` into build/layout/scan_core.gds |
 
-The project needs the sign-off command `signoff`, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. It also needs ngspice with d_cosim, xschem, Verilator, Icarus Verilog, Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`.
+The sweeps run on two ngspice processes unless SWEEP_JOBS is given.
 
-## 4 Departures from the specification
+The project needs the sign-off command `signoff`, which judges every row of the specification against the benches, and DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. It also needs ngspice with d_cosim, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Python 3 with pytest and matplotlib, and the SKY130 kit under `$PDK_ROOT`.
+
+## 5 Departures from the specification
 
 - The feedback element is pfet_01v8_lvt, not pfet_01v8. With its source and well tied, pfet_01v8 needs 0.46 to 1.00 V of source-gate voltage between 20 nA and 5 uA over corners, which would put VLOG below ground at any line voltage that an nfet_01v8 switch passes at 1.62 V. The low-threshold device has the same oxide, well and connection.
-- The sense OTA runs about twenty times faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 65 degrees of margin, and a 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
-- The trim range is -143 to +134 mV about code 16 in 8.93 mV steps. The specification asks for at least plus or minus 120 mV, which is met. The plus or minus 140 mV in steps of at most 9 mV of the POISE architecture, section 5, cannot be met upwards, since only 15 steps lie above code 16.
+- The sense OTA runs about twenty times faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 60 degrees of margin, and a 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
+- The trim range is -149 to +139 mV about code 16 in steps of 9.3 mV. The specification asks for at least plus or minus 120 mV, which is met. The plus or minus 140 mV in steps of at most 9 mV of the POISE architecture, section 5, is not met: the step had to grow from 7.8 mV to reach 120 mV upwards, since only 15 steps lie above code 16.
 
-## 5 Layout of the project
+## 6 Open points
+
+- On a 20 nA to 5 uA step SCAN rises to 0.83 to 0.97 V for a few hundred ns, because the sense OTA can sink only its 0.5 uA tail while C_FF lifts VLOG with SCAN. At ss and 1.62 V the raised SCAN starves the scan switch, so the new pixel's node rises past VDD (2.10 V at ss_cold) and the photodiode is briefly forward-biased. Settling is not affected, because the up step settles in under 1 us. A larger OTA tail cost too much loop margin, and a class-AB OTA output is not built (design failures, notes 1.8 and 5.4).
+- The sense OTA's offset has a sigma of 13 to 16 mV and is the largest part of the spread before trim, which leaves 9.5 mV of trim range above the lowest ss_cold sample of 30.
+
+## 7 Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
+| layout/ | the Magic script of `scan_core` |
 | spice/ | the top level |
 | rtl/, tb/ | the sequencer, its d_cosim wrapper and its self-checking testbench |
 | bench/ | ngspice testbenches, the pixel model and the bench fixtures |
-| scripts/ | bench measurements, the production trim script, and the sequencer's make rules |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | bench measurements, the demonstration, the layout picture, the production trim script, and the sequencer's make rules |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | configurations of the crossed-corner and mismatch sweeps, outside CI |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, corner and mismatch records, layout picture |
