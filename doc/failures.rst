@@ -291,7 +291,7 @@ the right. The failures below were met while it was brought to a clean
    --corner tt`, same commit), and log conformity stayed at 4.34 mV (logfit,
    tt). No change was made.
 
-6.5 Settle bench on the extracted core (open)
+6.5 Settle bench on the extracted core
    `signoff sim signoff/poise.toml settle --corner tt` at commit fa874bb
    stops with "no such vector xdut.xcore.xsteer.gs2". The deck probes both
    gates of pair 2 inside the core, and the extracted netlist is flat. The
@@ -301,7 +301,28 @@ the right. The failures below were met while it was brought to a clean
    and the settle deck is to drop the two probes. A copy of the deck
    without them, run by `signoff sim` at commit 7f97d3e outside the
    project, read 3.29 us at tt and 3.97 us at ss_hot for the slower (down)
-   step, against 2.80 and 3.45 us on the schematic.
+   step, against 2.80 and 3.45 us on the schematic. The settle deck lost
+   the two probes with the slice leaf (note 5.3), and the whole-circuit
+   benches have run on the extracted core since commit c3e9e56.
+
+6.6 Slice gates out of reach of the core bench
+   Once the slice became the vector instance xslice[16:0], the gates of
+   slice 8 are named xsteer_xslice[8]_gs and _gr in the extraction, and
+   ngspice reads the [8] in a `let` expression as an index. The core bench
+   then stopped with "no such vector scan_gate" at every corner
+   (`signoff run signoff/core.toml`, commit 593ae55). The deck now reads
+   both gates by quoted vector names, v("xcore.xsteer.xslice[8].gs"),
+   which signoff renames and ngspice takes whole.
+
+6.7 Wider feedback device in the layout
+   The feedback device went from 25 to 50 fingers of 7 um and C_FF's plate
+   from 6 x 6 to 4 x 4 um (note 1.7). The script's size table took the new
+   values, and DRC and LVS stayed clean (`signoff run signoff/core.toml
+   --only drc,lvs`, commit b701c90). SCAN's capacitance in the extracted
+   netlist grew to 176 fF (128 fF to VSS and 23 fF to VLOG, summed from
+   the extraction of the CI run on commit 91705c3), most of the growth
+   being the larger n-well. Settling on the extracted core reads 5.09 us
+   at ss_hot against 4.27 us on the schematic of the same design.
 
 7 Corners, mismatch and margins
 -------------------------------
