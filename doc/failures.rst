@@ -322,7 +322,8 @@ the right. The failures below were met while it was brought to a clean
    netlist grew to 176 fF (128 fF to VSS and 23 fF to VLOG, summed from
    the extraction of the CI run on commit 91705c3), most of the growth
    being the larger n-well. Settling on the extracted core reads 5.09 us
-   at ss_hot against 4.27 us on the schematic of the same design.
+   at ss_hot against 4.27 us on the schematic with the same log_amp
+   (note 1.7).
 
 7 Corners, mismatch and margins
 -------------------------------
