@@ -58,7 +58,7 @@ def main(arguments):
         return 2
     folder, path = arguments
     try:
-        rows = measure.demo_rows(folder)
+        rows = measure.frame_rows(folder)
     except measure.MeasureError as error:
         print(f"demo.py: {error}", file=sys.stderr)
         return 1

@@ -428,43 +428,12 @@ def gate_gaps(times, select, scan_gate, line_gate, threshold=1.4):
     return figures
 
 
-def frame_error(times, vout, frame, currents, statics, slot, sample):
-    """Differences of VOUT, sample seconds into each pixel slot, from the static VOUT.
-
-    Slots are found from the last rising edge of FRAME, which marks slot 0;
-    currents lists the pixel currents of slots 0 to 15 and statics maps each
-    current to its static VOUT.
-    """
-    edges = rising_edges(times, frame, 0.5 * max(frame))
-    if not edges:
-        raise MeasureError("FRAME never rises")
-    start = edges[-1]
-    errors = []
-    for position, current in enumerate(currents):
-        static = [value for key, value in statics.items() if abs(key - current) <= 1e-3 * current]
-        if len(static) != 1:
-            raise MeasureError(f"no single static reading for {current:g} A")
-        errors.append(abs(value_at(times, vout, start + position * slot + sample) - static[0]))
-    return errors
-
-
-def bench_frame(folder):
-    record = read_table(os.path.join(folder, "frame.txt"))
-    times, vout = column(record, "time"), column(record, "v(vout)")
-    sweep = read_table(os.path.join(folder, "frame_sweep.txt"))
-    statics = {current: value_at(times, vout, time) for current, time in zip(column(sweep, "current"), column(sweep, "time"))}
-    plan = read_table(os.path.join(folder, "frame_plan.txt"))
-    errors = frame_error(times, vout, column(record, "v(frame)"), column(plan, "current"), statics,
-                         column(plan, "slot")[0], column(plan, "sample")[0])
-    worst = max(range(len(errors)), key=errors.__getitem__)
-    return {"error_mv": errors[worst] * 1e3, "worst_slot": worst, "slot0_mv": errors[0] * 1e3}
-
-
 def frame_table(times, vout, frame, currents, statics, slot, sample):
     """One row a pixel slot: position, current, scanned VOUT, static VOUT and their difference.
 
-    Slots are found from the last rising edge of FRAME, as in frame_error,
-    and the difference is scanned less static.
+    Slots are found from the last rising edge of FRAME, which marks slot 0.
+    currents lists the pixel currents of slots 0 to 15, statics maps each
+    current to its static VOUT, and the difference is scanned less static.
     """
     edges = rising_edges(times, frame, 0.5 * max(frame))
     if not edges:
@@ -479,7 +448,13 @@ def frame_table(times, vout, frame, currents, statics, slot, sample):
     return rows
 
 
-def demo_rows(folder):
+def frame_error(times, vout, frame, currents, statics, slot, sample):
+    """Differences of VOUT, sample seconds into each pixel slot, from the static VOUT."""
+    return [abs(row[4]) for row in frame_table(times, vout, frame, currents, statics, slot, sample)]
+
+
+def frame_rows(folder):
+    """The frame table of a frame bench's run folder."""
     record = read_table(os.path.join(folder, "frame.txt"))
     times, vout = column(record, "time"), column(record, "v(vout)")
     sweep = read_table(os.path.join(folder, "frame_sweep.txt"))
@@ -492,9 +467,15 @@ def demo_rows(folder):
                        column(plan, "slot")[0], column(plan, "sample")[0])
 
 
+def bench_frame(folder):
+    errors = [abs(row[4]) for row in frame_rows(folder)]
+    worst = max(range(len(errors)), key=errors.__getitem__)
+    return {"error_mv": errors[worst] * 1e3, "worst_slot": worst, "slot0_mv": errors[0] * 1e3}
+
+
 def bench_demo(folder):
     figures = {}
-    for position, current, scanned, static, difference in demo_rows(folder):
+    for position, current, scanned, static, difference in frame_rows(folder):
         figures[f"pixel{position}_na"] = current * 1e9
         figures[f"pixel{position}_v"] = scanned
         figures[f"pixel{position}_mv"] = difference * 1e3
