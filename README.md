@@ -56,7 +56,7 @@ The figures of the drawn core are listed below, from `signoff run signoff/core.t
 | Sense-loop margin on the core alone, position 8 at 20 nA (at least 50 deg) | 76.7 deg tt, 78.0 deg ss_hot, 79.8 deg ff_hot |
 | Both switch gates of slice 8 below 1.4 V on a select edge | 0 ns at every corner |
 
-Most of SCAN's capacitance is the 232 um metal-3 bus and the feedback device's n-well, which the architecture's budget of 20 fF for the wiring did not count.
+Most of SCAN's capacitance is the 232 um metal-3 bus and the feedback device's n-well. The budget of the POISE architecture, section 4, gave the scan line wiring 20 fF and counted the n-well with the device.
 
 ## 3 Results
 
