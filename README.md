@@ -60,7 +60,7 @@ Most of SCAN's capacitance is the 232 um metal-3 bus and the feedback device's n
 
 ## 3 Results
 
-The table below holds every row of the specification with its figure at each corner. The figures come from `.ci/run` on a clean clone of commit 91705c3 with an empty HOME and CI=true, run on 2026-12-20 on 8 cores in 457 s (about 48 CPU minutes). Its verdicts were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/poise.toml, where every built row is met and the rows of parts not yet built stand in signoff/pending. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
+The table below holds every row of the specification with its figure at each corner. The figures come from `.ci/run` on a clean clone of commit 5dc8fa1 with an empty HOME and CI=true, run on 2026-12-20 on 8 cores in 468 s (about 46 CPU minutes). Its verdicts were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/poise.toml, where every built row is met and the rows of parts not yet built stand in signoff/pending. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
