@@ -168,7 +168,9 @@ below.
      - A fault inside `scan_core` patches the slice schematic and the drawn
        slice alike, so LVS still matches, and its build remakes the netlists
        and the layout. The catch was shown on the extracted copy before the
-       patch was committed (288.8 mV of crosstalk at tt, 85 C).
+       patch was committed (288.8 mV of crosstalk at tt, 85 C, from
+       `signoff sim signoff/poise.toml crosstalk --corner tt` on a patched
+       copy of commit b701c90).
      - the select_polarity fault entry of signoff/poise.toml
    * - 14
      - The settle bench probed `xdut.xcore.xsteer.gs2` and `gr2`. Those
