@@ -148,8 +148,7 @@ outside sign-off, which are not kept in the project.
    The first whole `signoff run signoff/poise.toml` on the extracted core
    (commit b5543b5) failed both frame rows, although every slot had
    settled: the figure read 0.00066 mV at tt and 0.0045 mV at ss_hot, and
-   the sign-off command takes a figure a thousand times below its limit for
-   one that lost its unit's prefix. The figure is in mV, as the measure
+   the sign-off command reported that it "seems not to be printed in mV". The figure is in mV, as the measure
    writes it, so the frame bench lists error_mv under as_printed. The
    limit of 3 mV is unchanged.
 
