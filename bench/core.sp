@@ -4,6 +4,7 @@ POISE scan core bench
 * Sense loop margin and make-before-break of the scan core
 * ==============================================================================
 
+.include ../build/xschem/bias.spice
 .include pixel.spice
 .include fixture.spice
 .param vdd=1.8
@@ -17,9 +18,13 @@ Xsel  0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL1
 + select_hold position=8
 CPAD  ITRIM 0 1p
 
-* OTA bias, the current that the bias block sinks from IAMP at tt
-IAMP  IAMPS 0 0.45u
-RAMP  IAMP  IAMPS 100k
+* bias at the run's corner, keep-alive into position 16, buffer and shift
+* outputs on their loads in the buffer
+Xbias  VDD 0 IAMP IBIAS ISHIFT ITRIM bias
+XMBIAS IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSHIFT ISHIFT ISHIFT 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pixels at 100 nA, position 8 at 20n
 XP0  PIX0  VPIX pixel iph=100n

@@ -372,10 +372,18 @@ def bench_settle(folder):
     figures["settle_us"] = worst * 1e6
 
     # SCAN over both steps, pixel 3 and VOUT on the up step
+    scan = column(table, "v(xdut.xcore.scan)")
     start, end, final = windows["up"]
-    figures["scan_peak_v"] = peak(times, column(table, "v(xdut.xcore.scan)"), windows["down"][0], end)
+    figures["scan_peak_v"] = peak(times, scan, windows["down"][0], end)
     figures["pixel_peak_v"] = peak(times, column(table, "v(pix3)"), start, end)
     figures["wrong_way_mv"] = wrong_way(times, vout, start, end, final) * 1e3
+
+    # SCAN, pixel 2 and VOUT on the down step
+    start, end, final = windows["down"]
+    figures["scan_low_v"] = -peak(times, [-value for value in scan], start, end)
+    figures["pixel_low_v"] = -peak(times, [-value for value in column(table, "v(pix2)")], start, end)
+    figures["down_wrong_way_mv"] = wrong_way(times, vout, start, end, final) * 1e3
+    figures["down_overshoot_mv"] = overshoot(times, vout, start, end, final) * 1e3
     return figures
 
 
@@ -400,6 +408,21 @@ def wrong_way(times, values, start, end, final):
     direction = 1.0 if final > origin else -1.0
     against = [direction * (origin - value) for time, value in zip(times, values) if start <= time <= end]
     return max([0.0] + against)
+
+
+def overshoot(times, values, start, end, final):
+    """Largest move of a record past final, in the direction from its value at start to final.
+
+    Reads 0 when the record never passes final within [start, end].
+    """
+    if end <= start or end > times[-1]:
+        raise MeasureError("the step window lies outside the record")
+    origin = value_at(times, values, start)
+    if final == origin:
+        raise MeasureError("the step does not move the record")
+    direction = 1.0 if final > origin else -1.0
+    beyond = [direction * (value - final) for time, value in zip(times, values) if start <= time <= end]
+    return max([0.0] + beyond)
 
 
 def bench_core(folder):

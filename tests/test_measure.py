@@ -371,6 +371,58 @@ def test_peak_window_outside_record_fails():
 
 
 # ------------------------------------------------------------------------------
+# Down-step overshoot
+# ------------------------------------------------------------------------------
+
+def down_step(swing, final=0.95, origin=0.75, edge=10e-6, step=10e-9):
+    """VOUT rising from origin past final by swing at 2 us after the edge, then back to final."""
+    times = [k * step for k in range(3001)]
+    values = []
+    for t in times:
+        if t < edge:
+            values.append(origin)
+        else:
+            lag = t - edge
+            values.append(final + (origin - final) * math.exp(-lag / 0.2e-6)
+                          + swing * (lag / 2e-6) * math.exp(1 - lag / 2e-6))
+    return times, values
+
+
+def test_overshoot_of_a_rising_step():
+    times, values = down_step(0.120)
+    assert measure.overshoot(times, values, 10e-6, 30e-6, 0.95) == pytest.approx(0.120, abs=2e-3)
+
+
+def test_overshoot_of_a_falling_step_has_the_same_size():
+    times, values = down_step(-0.040, final=0.75, origin=0.95)
+    assert measure.overshoot(times, values, 10e-6, 30e-6, 0.75) == pytest.approx(0.040, abs=2e-3)
+
+
+def test_overshoot_is_zero_for_a_step_that_stops_short():
+    times, values = down_step(-0.040)
+    assert measure.overshoot(times, values, 10e-6, 30e-6, 0.95) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_overshoot_is_not_the_wrong_way_move():
+    # the same record turned over: what overshot on a rise is a wrong-way move on a fall
+    times, values = down_step(0.120)
+    assert measure.wrong_way(times, values, 10e-6, 30e-6, 0.95) == pytest.approx(0.0, abs=1e-12)
+    assert measure.overshoot(times, values, 10e-6, 30e-6, 0.95) > 0.1
+
+
+def test_overshoot_of_a_flat_record_fails():
+    times = [k * 1e-6 for k in range(31)]
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(times, [0.9] * len(times), 10e-6, 30e-6, 0.9)
+
+
+def test_overshoot_window_outside_record_fails():
+    times, values = down_step(0.120)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(times, values, 10e-6, 40e-6, 0.95)
+
+
+# ------------------------------------------------------------------------------
 # Crosstalk
 # ------------------------------------------------------------------------------
 
