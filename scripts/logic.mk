@@ -7,7 +7,7 @@ SEQUENCER_SOURCES := rtl/scan_sequencer.sv rtl/scan_sequencer_cosim.sv
 COSIM_DIR         := build/cosim
 SEQUENCER_DIR     := build/sequencer
 
-.PHONY: cosim sequencer-bench reset-test
+.PHONY: cosim sequencer-bench reset-test flow
 
 # ------------------------------------------------------------------------------
 # d_cosim library
@@ -59,3 +59,11 @@ reset-test:
 		$(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v \
 		$(RESET_DIR)/scan_sequencer_gates.v rtl/scan_sequencer.sv tb/scan_sequencer_reset_tb.sv
 	@vvp -n $(RESET_DIR)/scan_sequencer_reset_tb.vvp
+
+# ------------------------------------------------------------------------------
+# Routed sequencer
+# ------------------------------------------------------------------------------
+
+# The OpenROAD flow, KLayout DRC and timing at both corners, under build/flow
+flow:
+	@$(PYTHON) scripts/flow.py
