@@ -93,7 +93,7 @@ def read_timing(path):
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
-            if not words:
+            if not words or words[0].startswith("#"):
                 continue
             if words[0] in SLACKS and len(words) == 3:
                 figure, corner, text = words
