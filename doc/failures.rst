@@ -462,3 +462,18 @@ measured by `scripts/measure.py buffer`. Those decks are not kept.
    before trim and at worst 5.35 mV after, with at least 17.8 mV of range
    left above the lowest ss_cold sample and 18.3 mV below the highest
    ff_hot one.
+
+8 Sequencer reset test and routed block
+---------------------------------------
+
+The notes below come from the OpenROAD flow of the sequencer (`make -s flow`,
+which runs scripts/flow.py) on the work tree of commit d0dad87 and before it.
+
+8.1 Port buffers placed as delay cells
+   In the first flow run, with the stock port buffering, every buffer that
+   the flow put behind a port was sky130_fd_sc_hd__clkdlybuf4s15_1, a delay
+   cell. At the slow corner it took 0.91 ns of the 3.08 ns from CLK to
+   SEL[5], and the analog benches drive SEL through sky130_fd_sc_hd__buf_2
+   instead. The flow now names buf_2 as the port buffer (BUFFER_PORTS_ARGS
+   in flow/config.mk), and the latest SEL output at the slow corner came
+   to 2.60 ns. Slack and violations were met in both runs.
