@@ -476,4 +476,6 @@ which runs scripts/flow.py) on the work tree of commit d0dad87 and before it.
    SEL[5], and the analog benches drive SEL through sky130_fd_sc_hd__buf_2
    instead. The flow now names buf_2 as the port buffer (BUFFER_PORTS_ARGS
    in flow/config.mk), and the latest SEL output at the slow corner came
-   to 2.60 ns. Slack and violations were met in both runs.
+   to 2.60 ns. The same change took the buf_2 driving cell off CLK in
+   flow/constraint.sdc, which accounts for 0.07 ns of the difference.
+   Slack and violations were met in both runs.
