@@ -11,9 +11,9 @@ SIGNOFF    ?= signoff
 
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: all netlists layout test unit signoff demo records crossings mismatch clean
+.PHONY: all netlists layout model test unit signoff demo records crossings mismatch clean
 
-all: netlists cosim layout
+all: netlists cosim layout model
 
 include scripts/logic.mk
 
@@ -54,6 +54,19 @@ $(LAYOUT_DIR)/scan_core.gds: layout/scan_core.tcl
 
 doc/scan_core_layout.png: $(LAYOUT_DIR)/scan_core.gds scripts/render_layout.py
 	$(PYTHON_EXE) scripts/render_layout.py $< $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+MODEL_DIR := build/model
+
+model: $(MODEL_DIR)/poise.osdi
+
+$(MODEL_DIR)/poise.osdi: model/poise.va
+	mkdir -p $(MODEL_DIR)
+	rm -f $@
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
