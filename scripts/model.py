@@ -553,12 +553,12 @@ wrdata {kind}_frame.txt v(vout) {SELECTS}
 """
 
 
-def model_card(static, trim_step, keepalive, loop, scale=1.0):
-    """The .model card of the fitted model. scale multiplies every capacitance."""
+def model_card(static, trim_step, keepalive, loop):
+    """The .model card of the fitted model."""
     values = [("v0", static["v0"]), ("slope", static["slope"]), ("ispec", static["ispec"]),
               ("trim_step", trim_step), ("keepalive", keepalive), ("ifloor", IFLOOR),
-              ("cscan", loop["cscan"] * scale), ("cfeedback", loop["cfeedback"] * scale),
-              ("clog", loop["clog"] * scale), ("itail", loop["itail"]), ("vota", loop["vota"])]
+              ("cscan", loop["cscan"]), ("cfeedback", loop["cfeedback"]), ("clog", loop["clog"]),
+              ("itail", loop["itail"]), ("vota", loop["vota"])]
     lines = [".model poise_fit poise"] + [f"+ {name:<9} = {value:.6e}" for name, value in values]
     return "\n".join(lines) + "\n"
 
@@ -645,7 +645,7 @@ def environment(name):
     return value
 
 
-def bench(folder, root, header, netlist, vdd, scale=1.0):
+def bench(folder, root, header, netlist, vdd):
     osdi = os.path.join(root, "build", "model", "poise.osdi")
     if not os.path.exists(osdi):
         raise MeasureError(f"{osdi}: no such file, make all builds it")
@@ -667,7 +667,7 @@ def bench(folder, root, header, netlist, vdd, scale=1.0):
     keepalive = max(unfloor(static_current(keep, **fitted)), 0.0)
     loop = fit_loop(column(steps, "time"), column(steps, "v(vout)"), fitted)
     with open(paths["card"], "w") as handle:
-        handle.write(model_card(fitted, trim_step, keepalive, loop, scale))
+        handle.write(model_card(fitted, trim_step, keepalive, loop))
 
     # model held
     run_deck(folder, "held_model", held_deck("model", paths, vdd))

@@ -308,11 +308,11 @@ def test_dynamic_error_without_select_edges_fails():
 
 def test_model_card_round_trip(tmp_path):
     path = tmp_path / "poise_fit.spice"
-    path.write_text(model.model_card(STATIC, 9.3e-3, 1.6e-9, LOOP, scale=0.5))
+    path.write_text(model.model_card(STATIC, 9.3e-3, 1.6e-9, LOOP))
     card = model.read_card(str(path))
     assert card["v0"] == pytest.approx(0.891)
     assert card["keepalive"] == pytest.approx(1.6e-9)
-    assert card["cfeedback"] == pytest.approx(0.5 * LOOP["cfeedback"])
+    assert card["cfeedback"] == pytest.approx(LOOP["cfeedback"])
     assert card["itail"] == pytest.approx(LOOP["itail"])
 
 
