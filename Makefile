@@ -98,6 +98,16 @@ mismatch: all
 	$(SIGNOFF) sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j $(SWEEP_JOBS)
 
 # ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+
+RECORD_RUNS := build/signoff/poise.sim.model/spec/model
+
+records: all
+	$(SIGNOFF) sim signoff/poise.toml model --corner tt,ss_hot -j $(SWEEP_JOBS)
+	$(PYTHON) scripts/records.py build/records $(RECORD_RUNS)/tt $(RECORD_RUNS)/ss_hot
+
+# ------------------------------------------------------------------------------
 # Demonstration
 # ------------------------------------------------------------------------------
 
