@@ -462,3 +462,59 @@ measured by `scripts/measure.py buffer`. Those decks are not kept.
    before trim and at worst 5.35 mV after, with at least 17.8 mV of range
    left above the lowest ss_cold sample and 18.3 mV below the highest
    ff_hot one.
+
+8 Model
+-------
+
+The notes below were met while the Verilog-A model and its bench were built
+at tt. Unless a sign-off command is named, the figures come from the bench's
+decks run by hand on the extracted core with the sign-off header of tt, before
+the bench's first commit (447a3fb), and from a Python simulation of a model
+against their records. Those runs are not kept.
+
+8.1 A single lag could not follow the down step
+   The model was first planned with one lag, a fixed capacitance discharged
+   by a conductance C / tau(I_eff). On the transistors, a 5 uA to 20 nA step
+   on a held position overshoots the final VOUT by 112 mV at 1 us, 67 mV at
+   2 us and 5.4 mV at 4 us, and the same step while scanning by 109 mV at
+   1 us. The old current drains SCAN while the sense amplifier slews VLOG,
+   and the new 20 nA must then return the charge through C_FF. A lag with
+   tau fitted to the small steps (0.17 us + 14.4 fC / I) followed the settle
+   sequence within 179 mV, 132 mV with tau halved and 232 mV with tau
+   doubled, so no bound on the dynamic figure could tell a model with tau
+   halved. The model now carries SCAN and VLOG as two nodes on fixed
+   capacitances, with the feedback device's EKV law and a tanh amplifier,
+   fitted to the step record. It follows the settle sequence within 20.6 mV
+   and the frame within 22.8 mV (`signoff sim signoff/poise.toml model
+   --corner tt`, commit aa37540).
+
+8.2 Static sweep after a transient
+   With the dc sweep placed after the step transient in the held deck, VOUT
+   read 0.695 V at 20 nA instead of 0.951 V on both the transistors and the
+   model. In the model's deck every pixel pin sat 17 mV from its wire,
+   because each pd2nw diode carried about 17 uA of false current. The same sweep run first reads
+   correctly, so the held deck runs its dc sweep before any transient.
+
+8.3 Sequencer library not found from a command bench
+   The sequencer's d_cosim model names its library through $ROOT, which the
+   sign-off command fills in only in plain decks. In a command bench's deck
+   ngspice printed "Cannot open shared library" and ran on with every select
+   line low. The model bench writes its own copy of the sequencer with the
+   project's root filled in, and a log that holds "Cannot open" or "failed
+   to load" fails the bench.
+
+8.4 Select lines that never rise read as rising
+   The slot finder first took each select line's threshold at half its own
+   highest value. A line that stays at 4.7 nV then crossed its threshold on
+   numerical noise, and the transistor record of the settle sequence gave 68
+   slot readings against 20 for the model. The threshold is now half the
+   highest level of all select lines in the record.
+
+8.5 First slot after reset (open)
+   The sequencer in d_cosim drives every select line low until the first
+   clock edge at 10 us, so in the scanned decks the transistors' VLOG starts
+   from its upper limit. VOUT reads 1.59 V 12 us into that first slot of
+   position 0 (20 nA, tt) against 0.951 V static, and the model reads
+   0.951 V. The model does not carry the limit, and the dynamic figure leaves
+   the first slot of each run out. The frame bench reads its frame long after
+   reset and does not see this.
