@@ -352,17 +352,18 @@ def worst(differences):
     return index, abs(differences[index])
 
 
+def reading(table, current):
+    """The value of a (current, volts) map at one current, within 1 ppm."""
+    found = [value for key, value in table.items() if abs(key - current) <= 1e-6 * current]
+    if len(found) != 1:
+        raise MeasureError(f"no single reading at {current:g} A")
+    return found[0]
+
+
 def static_error(transistor, model, currents=BETWEEN):
     """Worst model less transistor difference at the given currents, from two
     (current, volts) maps."""
-    differences = []
-    for current in currents:
-        found = [[value for key, value in table.items() if abs(key - current) <= 1e-6 * current]
-                 for table in (transistor, model)]
-        if len(found[0]) != 1 or len(found[1]) != 1:
-            raise MeasureError(f"no single reading at {current:g} A")
-        differences.append(found[1][0] - found[0][0])
-    index, size = worst(differences)
+    index, size = worst([reading(model, current) - reading(transistor, current) for current in currents])
     return currents[index], size
 
 
@@ -653,16 +654,16 @@ def bench(folder, root, header, netlist, vdd):
         sequencer = handle.read().replace("$ROOT", root)
     with open(os.path.join(folder, "sequencer.spice"), "w") as handle:
         handle.write(sequencer)
-    paths = {"root": root, "osdi": osdi, "header": header, "netlist": netlist, "card": os.path.join(folder, "poise_fit.spice"),
+    paths = {"root": root, "osdi": osdi, "header": header, "netlist": netlist,
+             "card": os.path.join(folder, "poise_fit.spice"),
              "sequencer": os.path.join(folder, "sequencer.spice"),
-             "cells": os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                   "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")}
+             "cells": os.path.join(environment("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")}
     figures = {}
 
     # transistors held, then the fit
     run_deck(folder, "held_transistors", held_deck("transistors", paths, vdd))
     steps, static, codes, keep = held_tables(folder, "transistors")
-    fitted = fit_static(FITTED, [static[_key(static, current)] for current in FITTED])
+    fitted = fit_static(FITTED, [reading(static, current) for current in FITTED])
     trim_step = fit_trim(TRIM_FITTED, [codes[code] for code in TRIM_FITTED])
     keepalive = max(unfloor(static_current(keep, **fitted)), 0.0)
     loop = fit_loop(column(steps, "time"), column(steps, "v(vout)"), fitted)
@@ -709,13 +710,6 @@ def bench(folder, root, header, netlist, vdd):
     figures["dynamic_position"] = worst_position
     figures["dynamic_us"] = worst_offset * 1e6
     return figures
-
-
-def _key(table, current):
-    found = [key for key in table if abs(key - current) <= 1e-6 * current]
-    if len(found) != 1:
-        raise MeasureError(f"no single reading at {current:g} A")
-    return found[0]
 
 
 def main():
