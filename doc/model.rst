@@ -263,7 +263,10 @@ tt,ss_hot -j 2`, run by `make records` at commit aa37540.
      -
 
 The largest dynamic difference lies 2 us into the slot of position 16 at both
-corners, where the keep-alive's 1.3 to 1.7 nA settles slowest.
+corners, where the keep-alive's 1.3 to 1.7 nA settles slowest. At tt the
+bench takes 4.8 CPU minutes on this machine, most of it in the scanned
+transistor deck (`signoff sim signoff/poise.toml model --corner tt`, commit
+9fc3ced).
 
 4 Dynamic goal
 --------------
