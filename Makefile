@@ -11,9 +11,9 @@ SIGNOFF    ?= signoff
 
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: all netlists layout test unit signoff demo records crossings mismatch clean
+.PHONY: all netlists layout model test unit signoff demo records crossings mismatch clean
 
-all: netlists cosim layout
+all: netlists cosim layout model
 
 include scripts/logic.mk
 
@@ -56,6 +56,19 @@ doc/scan_core_layout.png: $(LAYOUT_DIR)/scan_core.gds scripts/render_layout.py
 	$(PYTHON_EXE) scripts/render_layout.py $< $@
 
 # ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+MODEL_DIR := build/model
+
+model: $(MODEL_DIR)/poise.osdi
+
+$(MODEL_DIR)/poise.osdi: model/poise.va
+	mkdir -p $(MODEL_DIR)
+	rm -f $@
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -83,6 +96,16 @@ crossings: all
 
 mismatch: all
 	$(SIGNOFF) sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j $(SWEEP_JOBS)
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+
+RECORD_RUNS := build/signoff/poise.sim.model/spec/model
+
+records: all
+	$(SIGNOFF) sim signoff/poise.toml model --corner tt,ss_hot -j $(SWEEP_JOBS)
+	$(PYTHON) scripts/records.py build/records $(RECORD_RUNS)/tt $(RECORD_RUNS)/ss_hot
 
 # ------------------------------------------------------------------------------
 # Demonstration
