@@ -231,3 +231,105 @@ below.
      - A script prints all sixteen positions from the run's files and
        plots the scanned frame into build/demo_frame.png.
      - `make demo`
+
+4 Review of the model, logic and datasheet step
+-----------------------------------------------
+
+The step that builds the model and its records, the reset test, the routed
+sequencer and the datasheet was read once against the circuit as it stood
+(scan core drawn and extracted, every analog row met at the four locked
+corners) and against the sign-off command's own documentation. The reading
+ran small cases of its own: a four-line OpenVAF model, the sequencer with its
+reset removed, and the sequencer bench with the reload disabled. Four cases
+held, and the work was planned around them. Two repairs of the drawn core's
+benches were raised in the same reading. All six are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 20
+     - With ITRIM open, slot 16 carries only the 1 to 2 nA keep-alive of
+       `bias`, which a model of the scan path alone leaves out, so the
+       model's selected current is exactly 0 there and before the first
+       clock edge. A four-line OpenVAF model with VOUT = 0.9 - 0.06
+       ln(I / 100 nA) failed gmin stepping, source stepping and the
+       transient operating point at I = 0, and a lag written as
+       ddt(tau(I) V) multiplies VOUT by up to 250 on a select edge.
+     - blocking
+     - The model carries the keep-alive into position 16 and takes the
+       current through a smooth positive floor, I_eff = (I + sqrt(I^2 +
+       I_f^2)) / 2, in the logarithm and in the lag. Its lag is carried by
+       fixed capacitances (section 1 of the model document).
+     - the model deck with every select low, ITRIM open and one pixel at
+       -10 nA, then a 20 nA to 5 uA select step (tests/cases/model_floor.sp,
+       run by `make unit`): VOUT stays within 0.735 to 1.127 V
+   * - 21
+     - At tt the extracted logfit lies 3.09 mV from a straight line, so a
+       model with no bend and no lag meets the 8 mV agreement row at the
+       points between the fitted ones. The row never sees the model's
+       dynamics, on which the multi-frame records rest.
+     - serious
+     - The model bench also runs the settle sequence and one scrambled frame
+       with ITRIM open on the model and on the transistors and prints the
+       worst VOUT difference at 1, 2, 4 and 12 us into each slot, under a
+       goal of the project's own (row model_dynamic, at most 40 mV). The
+       extracted core overshoots the final VOUT by about 110 mV on the 5 uA
+       to 20 nA step, which no single lag follows (design failures, note
+       9.1), so the model carries SCAN and VLOG as two nodes on fixed
+       capacitances.
+     - model bench at tt, row model_dynamic and its goal; a copy with every
+       fitted capacitance halved read 73.0 mV (`signoff sim
+       signoff/poise.toml model --corner tt`, commit 0f056c0)
+   * - 22
+     - In Icarus the token register's else branch catches an unknown
+       single_token and reloads position 0, so SEL is never unknown at RTL.
+       With the token register's reset removed and HOLD unknown, SEL read
+       17'h00001 through and after reset, and the design and the broken copy
+       both gave no unknown output.
+     - serious
+     - The reset test also runs on a netlist that Yosys maps onto
+       sky130_fd_sc_hd, simulated with the kit's functional cell models,
+       where unknowns pass through gates. It checks during reset before any
+       clock edge and after release, with CLK running and stopped and with
+       the release near a clock edge, and checks SEL = position 0 and FRAME
+       high during reset.
+     - row sequencer_reset; the token_reset fault, whose copy reads 8,513
+       unknown or wrong outputs (1,061 on the RTL, 7,452 on gates)
+   * - 23
+     - At 20 nA the front end's noise bandwidth is about 0.5 MHz, and every
+       pixel is sampled once in 340 us, so all of its noise folds into each
+       sample. Integrating .noise only to the frame's Nyquist rate reads 18
+       times low, and over a 10 Hz pulse band about 200 times low.
+     - serious
+     - .noise is integrated to at least ten times the closed-loop pole, the
+       photocurrent's shot noise is added, and the figure is stated per
+       sample in mV rms at VOUT and in % of the current. The figure after
+       averaging is given separately with its number of frames.
+     - noise bench at tt and ss_hot; the goal that holds the 20 nA figure
+       at or above the shot-noise floor sqrt(q / (tau I)), tau read from
+       the same run (@@NOISE_RATIO@@)
+   * - 24
+     - The core bench fed the sense OTA a fixed 0.45 uA, the bias block's
+       current at tt, at every corner, so the ss_hot and ff_hot figures of
+       the core row did not follow the bias.
+     - minor
+     - The core bench includes the `bias` netlist, which sinks the OTA
+       current at the run's corner (0.446 uA at tt, 0.456 uA at ss_hot,
+       0.594 uA at ff_hot by operating point).
+     - row loop_margin_20n of signoff/core.toml
+   * - 25
+     - On the 5 uA to 20 nA step at ss_hot SCAN falls to about 0.45 V and
+       VOUT first moves about 50 mV the wrong way, then overshoots its final
+       value by about 120 mV. The tail of that overshoot sets the settling
+       figure, and no bench printed it.
+     - minor
+     - The settle bench prints SCAN's and the new pixel node's lowest
+       values, VOUT's wrong-way move and its overshoot past the final value
+       for the down step, as it prints the up step's figures.
+     - settle bench, printed figures at every corner
