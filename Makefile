@@ -96,3 +96,15 @@ demo: all
 
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+
+# Run folders left by signoff run or signoff sim, searched in order
+PLOT_RUNS ?= build/signoff/poise build/signoff/mismatch.sim.trim+offset
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) scripts/plots.py doc $(PLOT_RUNS)

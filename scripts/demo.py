@@ -18,7 +18,7 @@ def print_table(rows):
     print(f"largest difference {abs(worst[4]) * 1e3:.6f} mV at position {worst[0]}")
 
 
-def plot_frame(folder, rows, path):
+def plot_frame(folder, rows, path, metadata=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -48,7 +48,7 @@ def plot_frame(folder, rows, path):
     axes.legend(loc="lower right", fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=metadata)
     pyplot.close(figure)
 
 
