@@ -462,3 +462,20 @@ measured by `scripts/measure.py buffer`. Those decks are not kept.
    before trim and at worst 5.35 mV after, with at least 17.8 mV of range
    left above the lowest ss_cold sample and 18.3 mV below the highest
    ff_hot one.
+
+8 Noise testbench
+-----------------
+
+8.1 Spectra read from the integrated plot
+   The first control block of bench/noise.sp wrote the spectra with
+   `wrdata` straight after the `noise` command and named its files
+   noise_$label.txt. Run by `ngspice -b` on a circuit of five elements with
+   the same control block, it printed "no such vector onoise_spectrum",
+   because ngspice leaves the integrated-noise plot current after the
+   analysis. It also wrote a file named "devices_", because ngspice read
+   label.txt as the name of the variable ("label.txt: no such variable").
+   The deck now prints the integrated totals first, selects the spectra with
+   `setplot previous`, and writes the names as noise_{$label}.txt. The same
+   circuit with `.options klu` printed "Noise simulation is not (yet)
+   supported with 'option KLU'", so the deck names the sparse solver. The
+   small circuit is not kept in the project.
