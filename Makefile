@@ -101,8 +101,9 @@ clean:
 # Datasheet curves
 # ------------------------------------------------------------------------------
 
-# Run folders left by signoff run or signoff sim, searched in order
-PLOT_RUNS ?= build/signoff/poise build/signoff/mismatch.sim.trim+offset
+# Run folders left by signoff run or signoff sim, searched in order, the
+# mismatch sweep first so that the trim curve shows its 30 samples
+PLOT_RUNS ?= build/signoff/mismatch.sim.trim+offset build/signoff/poise
 
 .PHONY: plots
 

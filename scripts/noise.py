@@ -98,8 +98,8 @@ def averaged_variance(frequencies, densities, lower, upper, frames, period):
         raise MeasureError("averaging needs a frame count and a period")
     rate = 1 / period
     points = _sorted_points(frequencies, densities)
-    if rate >= upper:
-        raise MeasureError("the spectrum ends below the sampling rate")
+    if not lower < rate < upper:
+        raise MeasureError("the sampling rate lies outside the band")
 
     # dense grid below the sampling rate, 32 points a lobe and 50 a decade
     grid = {lower, rate}

@@ -109,6 +109,12 @@ def test_average_leaves_slow_noise():
     assert 0.9 * single < averaged < single
 
 
+def test_average_of_a_band_below_the_frame_rate_fails():
+    frequencies = grid(0.1, 1e3)
+    with pytest.raises(measure.MeasureError):
+        noise.averaged_variance(frequencies, [1e-16] * len(frequencies), 0.1, 1e3, 30, 340e-6)
+
+
 # ------------------------------------------------------------------------------
 # Figures of one current
 # ------------------------------------------------------------------------------
