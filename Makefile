@@ -119,3 +119,16 @@ demo: all
 
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+
+# Run folders left by signoff run or signoff sim, searched in order, the
+# mismatch sweep first so that the trim curve shows its 30 samples
+PLOT_RUNS ?= build/signoff/mismatch.sim.trim+offset build/signoff/poise
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) scripts/plots.py doc $(PLOT_RUNS)

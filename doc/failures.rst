@@ -535,3 +535,20 @@ against their records. Those runs are not kept.
    0.951 V. The model does not carry the limit, and the dynamic figure leaves
    the first slot of each run out. The frame bench reads its frame long after
    reset and does not see this.
+
+10 Noise testbench
+------------------
+
+10.1 Spectra read from the integrated plot
+   The first control block of bench/noise.sp wrote the spectra with
+   `wrdata` straight after the `noise` command and named its files
+   noise_$label.txt. Run by `ngspice -b` on a circuit of five elements with
+   the same control block, it printed "no such vector onoise_spectrum",
+   because ngspice leaves the integrated-noise plot current after the
+   analysis. It also wrote a file named "devices_", because ngspice read
+   label.txt as the name of the variable ("label.txt: no such variable").
+   The deck now prints the integrated totals first, selects the spectra with
+   `setplot previous`, and writes the names as noise_{$label}.txt. The same
+   circuit with `.options klu` printed "Noise simulation is not (yet)
+   supported with 'option KLU'", so the deck names the sparse solver. The
+   small circuit is not kept in the project.
