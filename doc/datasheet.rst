@@ -196,8 +196,8 @@ Every figure is a simulation and names its source. "Extracted" means a
 whole-circuit testbench in which `scan_core` is the netlist extracted from its
 layout (capacitance only) and `out_buffer` and `bias` are schematics with
 junction areas. "Schematic" means a testbench of schematics only, "model" the
-Verilog-A model, "RTL" the sequencer's source and "layout" the routed
-sequencer. The sign-off command words the extracted rows in its own tables as
+Verilog-A model, "RTL" the sequencer's source, "gates" its netlist mapped by
+Yosys onto sky130_fd_sc_hd and "layout" the routed sequencer. The sign-off command words the extracted rows in its own tables as
 met on the schematic, although its run folders hold the extracted core.
 
 The runs behind the figures are listed below. Every run but CI used one
@@ -222,6 +222,7 @@ from the bias block, and in the new noise testbench.
    X1, "`signoff sim signoff/poise.toml crosstalk --corner tt,ss_hot,ff_hot --at temp=85`", "tt, ss_hot, ff_hot at 85 C", 17accd6, 179 s
    F2, "`signoff sim signoff/poise.toml frame --corner ss_cold,ss_hot,ff_hot`", "ss_cold, ss_hot, ff_hot", 17accd6, 630 s
    C1, "`signoff sim signoff/core.toml core --corner tt,ss_hot,ff_hot`", "tt, ss_hot, ff_hot", 72b4f83, 138 s
+   R1, "`make records`, which runs `signoff sim signoff/poise.toml model --corner tt,ss_hot` and scripts/records.py on its run folders", "tt, ss_hot", aa37540, "98 min, 49 min wall"
    M3, "`make mismatch SWEEP_JOBS=1`, which runs `signoff sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j 1`", "tt, ss_cold, ff_hot, 30 samples", 01c4ac2, "145 min wall, one process"
 
 3.2 Static transfer
@@ -385,8 +386,8 @@ the records, the reset test and the routed sequencer name their own runs.
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"
    :widths: 36, 8, 8, 8, 6, 12, 10, 6
 
-   "Model against transistors over the static sweep, tt", , @@model.error_mv@@, , mV, "at most 8", model, @@model.run@@
-   "Model against transistors on the settle sequence and a scrambled frame, 1 to 12 us into each slot, tt", , @@model.dynamic_error_mv@@, , mV, , model, @@model.run@@
+   "Model against transistors over the static sweep, tt", , 0.034, , mV, "at most 8", model, CI
+   "Model against transistors on the settle sequence and a scrambled frame, 1 to 12 us into each slot, tt (row model_dynamic)", , 22.8, , mV, "goal at most 40", model, CI
 
 3.9 Sequencer
 ~~~~~~~~~~~~~
@@ -398,14 +399,14 @@ The figures of the sequencer are listed below.
    :widths: 36, 8, 8, 8, 6, 12, 10, 6
 
    "Failed checks of the self-checking testbench", , 0, , , 0, RTL, CI
-   "Outputs unknown after reset, gate-level netlist in Icarus", , @@reset.unknown_outputs@@, , , 0, "gate level", @@reset.run@@
-   "Routing and DRC violations of the routed sequencer", , @@flow.violations@@, , , 0, layout, @@flow.run@@
-   "Worst setup slack, slow and fast corners, 5 % derate, CLK at 100 ns", , @@flow.setup_slack_ns@@, , ns, "at least 0", layout, @@flow.run@@
-   "Worst hold slack, slow and fast corners, 5 % derate", , @@flow.hold_slack_ns@@, , ns, "at least 0", layout, @@flow.run@@
-   "Clock to SEL and FRAME, slow corner", , @@flow.clock_to_output_slow_ns@@, , ns, , layout, @@flow.run@@
-   "Clock to SEL and FRAME, fast corner", , @@flow.clock_to_output_fast_ns@@, , ns, , layout, @@flow.run@@
-   "Area of the routed sequencer", , @@flow.area_um2@@, , um2, , layout, @@flow.run@@
-   "Standard cells of the routed sequencer", , @@flow.cells@@, , , , layout, @@flow.run@@
+   "Outputs unknown or wrong during and after reset, RTL and gate-level netlist in Icarus", , 0, , , 0, "RTL, gates", CI
+   "Routing and DRC violations of the routed sequencer", , 0, , , 0, layout, CI
+   "Worst setup slack, slow and fast corners, 5 % derate, CLK at 100 ns", , 77.15, , ns, "at least 0", layout, CI
+   "Worst hold slack, slow and fast corners, 5 % derate", , 0.123, , ns, "at least 0", layout, CI
+   "Clock to SEL and FRAME, slow corner, 50 fF", 1.70, , 2.60, ns, , layout, CI
+   "Clock to SEL and FRAME, fast corner, 50 fF", 0.59, , 0.90, ns, , layout, CI
+   "Area of the routed sequencer", , "3,276", , um2, , layout, CI
+   "Standard cells of the routed sequencer", , 118, , , , layout, CI
 
 4 Typical performance curves
 ----------------------------
@@ -550,50 +551,82 @@ remove the temperature coefficient of VOUT given in section 3.2.
 model/poise.va is a Verilog-A model of the macro, compiled by OpenVAF, with
 the analog pins of `poise`. Each pixel pin is held at VREF or REFLINE by a
 smooth function of its select. VOUT follows the selected current through
-V0 - S log10(I / 100 nA) + B(I) + shift(code), where B is a moderate-inversion
-term. The current enters through a smooth floor, so an open ITRIM never takes
-the logarithm of zero, and the model carries the bias block's keep-alive into
-position 16. The lag is a capacitance on an internal node discharged by a
-conductance that follows the current, with its time constant tau(I) fitted
-from small and large steps. The model uses only continuous-time operators.
+V0 - S log10(I / 100 nA) + B(I) + shift(code), where B is the
+moderate-inversion term of the EKV law. The current enters through a smooth
+floor, so an open ITRIM never takes the logarithm of zero, and the model
+carries the bias block's keep-alive into position 16. The model uses only
+continuous-time operators.
+
+The sense loop is carried by two internal nodes on fixed capacitances, the
+fall of SCAN below VREF and VLOG. The feedback device follows the EKV law
+between them and the sense amplifier drives VLOG with a tanh of its input.
+For small steps this is a lag whose time constant falls with the current,
+C_FF S / (I ln 10) at low currents. A single lag of that form cannot follow
+the 5 uA to 20 nA step, on which the transistors pass their final value by
+about 110 mV at 1 us (section 3.3), because the old current drains SCAN
+while the amplifier slews and the new pixel must return that charge through
+C_FF (POISE design failures, note 9.1). The model document (doc/model.rst)
+gives the equations.
 
 The model's parameters are fitted at each corner from block runs of the
 transistors: a static sweep at 4 points a decade, small steps at five
-currents and the two large steps. The parameters fitted at tt are listed
-below.
+currents and the two large steps. The parameters fitted at tt in run CI are
+listed below, with the mean delay of each step on the model and on the
+transistors (a step that overshoots reads negative).
 
 .. csv-table::
    :header: "Parameter", "Value", "Unit"
    :widths: 60, 25, 15
 
-   "V0, VOUT at 100 nA, code 16", @@model.v0_v@@, V
-   "S, slope", @@model.slope_mv_decade@@, mV/decade
-   "Moderate-inversion term B(I), fitted parameters", @@model.bend_parameters@@,
-   "Trim step", @@model.trim_step_mv@@, mV
-   "Current floor of the logarithm", @@model.floor_na@@, nA
-   "tau at 20 nA", @@model.tau_20n_us@@, us
-   "tau at 5 uA", @@model.tau_5u_us@@, us
+   "V0, VOUT at 100 nA, code 16", 0.8911, V
+   "S, slope", 84.0, mV/decade
+   "Specific current of B(I)", 29.9, uA
+   "B at 5 uA", -13.3, mV
+   "Trim step", 9.32, mV
+   "Keep-alive into position 16", 1.68, nA
+   "Capacitance of SCAN, with the selected pixel", 361, fF
+   "Capacitance from VLOG to SCAN", 294, fF
+   "Capacitance of VLOG", 258, fF
+   "Largest sense amplifier current", 358, nA
+   "Input swing of the sense amplifier for tanh(1)", 135, mV
+   "Mean delay of a small step to 20 nA, model and transistors", "0.80, 0.89", us
+   "Mean delay of a small step to 5 uA, model and transistors", "0.21, 0.19", us
+   "Mean delay of the 5 uA to 20 nA step, model and transistors", "-0.56, -0.57", us
+   "Mean delay of the 20 nA to 5 uA step, model and transistors", "0.41, 0.39", us
 
 The model agrees with the transistors on the static sweep within the figure
 of section 3.8, on the logfit points that lie between the fitted ones. On the
 settle sequence and on one scrambled frame with ITRIM open, read 1, 2, 4 and
 12 us into each slot, the largest difference is the dynamic figure of the same
-section.
+section. Its bound of 40 mV is missed by the same model with every fitted
+capacitance halved, which read 73.0 mV (`signoff sim signoff/poise.toml model
+--corner tt` on a copy at commit 0f056c0). The first slot after reset is left
+out of the comparison, because the sequencer in d_cosim drives every select
+line low until the first clock edge and the transistors' VLOG starts from its
+upper limit, which the model does not carry (POISE design failures,
+note 9.5).
 
-The multi-frame records run on the model (`make records`, @@records.run@@).
-Each covers @@records.frames@@ frames (one second), in which every pixel
-carries a 1 % modulation at a frequency of its own between 1 and 2.5 Hz. The
-results are listed below.
+The multi-frame records run on the model (`make records`, run R1). Each
+covers ten seconds, 29,411 frames, in which every pixel carries a 1 %
+modulation at a frequency of its own between 1 and 2.5 Hz, on a 0.1 Hz grid.
+Ten seconds are needed to tell sixteen tones 0.1 Hz apart. VOUT is read 12 us
+into every slot, turned back into current through the fitted static
+transfer, and the sixteen tones are fitted to each pixel's samples. The
+results at tt and ss_hot are listed below, and doc/records.rst gives each
+pixel.
 
 .. csv-table::
    :header: "Figure", "Value", "Unit"
    :widths: 60, 25, 15
 
-   "Recovered modulation of each pixel, smallest", @@records.recovered_min_pct@@, %
-   "Recovered modulation of each pixel, largest", @@records.recovered_max_pct@@, %
-   "Largest leak of another pixel's modulation", @@records.leak_max_pct@@, %
+   "Recovered modulation of each pixel, in % of its input, tt", "99.9993 to 100.0011", %
+   "Recovered modulation of each pixel, in % of its input, ss_hot", "99.9988 to 100.0005", %
+   "Largest leak of another pixel's modulation, in % of its own, tt", 0.00167, %
+   "Largest leak of another pixel's modulation, in % of its own, ss_hot", 0.00023, %
 
-The records carry no noise. Section 9 combines them with the noise estimate.
+Both leaks lie at the numerical floor of the runs, so they bound the leak
+rather than measure it. The records carry no noise. Section 9 combines them
+with the noise estimate.
 
 8 Layout
 --------

@@ -37,7 +37,10 @@ The blocks are listed below. The schematics are the sources and are edited in xs
 | `out_buffer` | xschem/out_buffer.sch | two-stage Miller OTA follower into 3 pF, 5-bit res_high_po level shift with force and sense tap trees |
 | `bias` | xschem/bias.sch | weak-inversion beta multiplier with cascodes and start-up, keep-alive of 1 to 2 nA into position 16 |
 | `poise` | spice/poise.spice | top level joining the three leaf cells |
-| `scan_sequencer` | rtl/scan_sequencer.sv | one-hot token over 17 positions, reload, synchronised reset release and HOLD |
+| `scan_sequencer` | rtl/scan_sequencer.sv, flow/ | one-hot token over 17 positions, reload, synchronised reset release and HOLD, routed on sky130_fd_sc_hd |
+| `poise` model | model/poise.va | Verilog-A model of the macro, compiled by OpenVAF, fitted to the transistors at each corner by the model bench |
+
+The datasheet is doc/datasheet.rst. The model and its fit are described in doc/model.rst, and the multi-frame records of the model in doc/records.rst.
 
 ## 2 Layout
 
@@ -53,14 +56,16 @@ The figures of the drawn core are listed below, from `signoff run signoff/core.t
 | DRC errors, Magic full rules and KLayout deck | 0 |
 | LVS | match |
 | SCAN extracted capacitance | 176 fF (128 fF to VSS, 23 fF to VLOG) |
-| Sense-loop margin on the core alone, position 8 at 20 nA (at least 50 deg) | 76.7 deg tt, 78.0 deg ss_hot, 79.8 deg ff_hot |
+| Sense-loop margin on the core alone, position 8 at 20 nA, OTA current from `bias` (at least 50 deg) | 76.6 deg tt, 78.1 deg ss_hot, 82.3 deg ff_hot |
 | Both switch gates of slice 8 below 1.4 V on a select edge | 0 ns at every corner |
 
 Most of SCAN's capacitance is the 232 um metal-3 bus and the feedback device's n-well. The budget of the POISE architecture, section 4, gave the scan line wiring 20 fF and counted the n-well with the device.
 
+The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flow/config.mk and flow/constraint.sdc, run under build/flow), with CLK constrained at 100 ns, 20 ns port delays, a 5 % derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners of sky130_fd_sc_hd. The routed block is 57.2 by 57.2 um (3,276 um2) and holds 118 cells (21 flip-flops, 68 logic cells, 25 buffers and 4 clock-tree cells), not counting 31 tap cells and the fill. Its figures are in section 3. It is not drawn into the macro's layout, its GDS stays in build/, and it has no LVS, because the flow's own LVS step fails as installed.
+
 ## 3 Results
 
-The table below holds every row of the specification with its figure at each corner. The figures come from `.ci/run` on a clean clone of commit 5dc8fa1 with an empty HOME and CI=true, run on 2026-12-20 on 8 cores in 468 s (about 46 CPU minutes). Its verdicts were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/poise.toml, where every built row is met and the rows of parts not yet built stand in signoff/pending. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
+The table below holds every row of the specification, and the project's own rows, with its figure at each corner. The figures come from `.ci/run` on a clean clone of commit @@CICOMMIT@@ with an empty HOME and CI=true, run on 2026-12-20 on 8 cores in @@CITIME@@. Its verdicts were SIGNOFF PASS for signoff/core.toml and SIGNOFF PASS for signoff/poise.toml, and signoff/pending is empty. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +74,6 @@ The table below holds every row of the specification with its figure at each cor
 | Log conformity, 20 nA to 5 uA (mV) | at most 6 | 3.09 | 3.67 | 2.84 | 2.86 | met | extracted core |
 | Crosstalk at 85 C, scanned, 12 us into the slot (mV) | at most 4 | below 0.001 | | below 0.001 | below 0.001 | met | extracted core |
 | Crosstalk, stretch (mV) | at most 2 | below 0.001 | | below 0.001 | below 0.001 | met | extracted core |
-| Crosstalk at 85 C, operating points (mV) | printed | below 0.001 | | below 0.001 | below 0.001 | printed | extracted core |
 | Output at 100 nA after trim, 27 C, 1.62 and 1.98 V, 8 mismatch samples (mV) | at most 8 | 5.35 | 5.18 | | 4.65 | met | extracted core |
 | Output at 100 nA before trim, same runs (mV) | printed | -23.9 to 25.0 | -124.7 to -77.1 | | 77.6 to 127.9 | printed | extracted core |
 | Supply current while scanning (uA) | at most 120 | 19.6 | | | | met | extracted core |
@@ -79,18 +83,35 @@ The table below holds every row of the specification with its figure at each cor
 | Bias start-up after a supply ramp (us) | at most 20 | 0.74 | 2.28 | 1.30 | 0.00 | met | schematic |
 | Scanned frame against held pixels, typical (mV) | at most 3 | below 0.001 | | | | met | extracted core |
 | Scanned frame against held pixels (mV) | at most 3 | below 0.001 | below 0.001 | 0.005 | below 0.001 | met | extracted core |
-| Up step, SCAN peak (V) | printed | 0.95 | 0.83 | 0.89 | 0.97 | printed | extracted core |
-| Up step, selected pixel node peak (V) | printed | 0.98 | 2.10 | 1.84 | 0.98 | printed | extracted core |
-| Up step, VOUT against its final direction (mV) | printed | 89.9 | 65.4 | 85.1 | 108.2 | printed | extracted core |
-| Model against transistors (mV) | at most 8 | | | | | pending, model not built | model |
+| Model against transistors, static sweep (mV) | at most 8 | 0.034 | | | | met | model and extracted core |
+| Model against transistors, settle sequence and frame, 1 to 12 us into each slot (mV), project row and goal | at most 40 | 22.8 | | | | met | model and extracted core |
+| Noise of one sample at 20 nA (% of the current), project row | printed | 1.89 | | 1.73 | | printed | extracted core, .noise |
+| Noise of one sample at 100 nA (% of the current), project row | printed | 1.77 | | 1.62 | | printed | extracted core, .noise |
+| Noise of one sample at 5 uA (% of the current), project row | printed | 1.37 | | 1.31 | | printed | extracted core, .noise |
+| Noise at 20 nA against its shot-noise floor, project row and goal | at least 1 | 4.80 | | 4.98 | | met | extracted core, .noise |
 | Sequencer bench, failed checks | 0 | 0 | | | | met | RTL |
-| Sequencer outputs unknown after reset | 0 | | | | | pending, reset test not built | RTL |
-| Routed sequencer violations | 0 | | | | | pending, flow not built | layout |
-| Setup and hold slack of the sequencer (ns) | at least 0 | | | | | pending, flow not built | layout |
+| Sequencer outputs unknown or wrong during and after reset | 0 | 0 | | | | met | RTL and gates |
+| Routed sequencer, routing, antenna and DRC violations | 0 | 0 | | | | met | routed layout |
+| Setup slack of the sequencer, slow and fast corners, 5 % derate (ns) | at least 0 | 77.15 | | | | met | routed layout |
+| Hold slack of the sequencer, slow and fast corners, 5 % derate (ns) | at least 0 | 0.123 | | | | met | routed layout |
 
-The three planted faults were caught in the same run. With the select polarity swapped in the slice schematic and in the drawn slice, crosstalk read 286.3 to 288.8 mV. With the start-up device of the bias disconnected, start-up read 30 us, the whole window, at every corner. With the feedback device's n-well tapped to VDD in the layout, LVS failed.
+The settle bench also prints the excursions of both steps, listed below from the same run. They are printed figures, not rows.
 
-The crossed corners (process against supply, temperature and the passives) and 30 mismatch samples of the trim and of both amplifier offsets are recorded in doc/corners.rst. No block missed a row at a crossing. Over 180 trim runs the trimmed output is at most 5.35 mV.
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Up step, SCAN peak (V) | 0.95 | 0.83 | 0.89 | 0.97 |
+| Up step, new pixel node peak (V) | 0.98 | 2.10 | 1.84 | 0.98 |
+| Up step, VOUT against its final direction (mV) | 89.9 | 65.4 | 85.1 | 108.2 |
+| Down step, SCAN lowest (V) | 0.462 | 0.470 | 0.447 | 0.452 |
+| Down step, new pixel node lowest (V) | 0.462 | 0.470 | 0.447 | 0.452 |
+| Down step, VOUT against its final direction (mV) | 44.4 | 42.6 | 50.7 | 49.4 |
+| Down step, VOUT past its final value (mV) | 109.1 | 121.0 | 114.3 | 87.6 |
+
+The noise is an estimate from ngspice's .noise at a held position, integrated from 0.1 Hz to 1 GHz (at least ten times the loop's -3 dB point) with the photocurrent's shot noise added, because ngspice has no periodic noise analysis and its devices are silent in transient. One sample at 20 nA carries 0.70 mV rms at tt, against a VOUT step of 0.37 mV for a 1 % change in current. The mean of 30 frames carries 0.17 mV rms (0.46 % of the current). The datasheet, section 9, gives the method and the largest contributors.
+
+The six planted faults were caught in the same run. With the select polarity swapped in the slice schematic and in the drawn slice, crosstalk read 286.3 to 288.8 mV. With the start-up device of the bias disconnected, start-up read 30 us, the whole window, at every corner. With the feedback device's n-well tapped to VDD in the layout, LVS failed. With the feedback device placed as pfet_01v8 in the schematic and the layout alike, the model bench read 32.3 mV against the transistors (LVS still matched). With the reload of a register that is not one-hot removed, the sequencer bench read 1,970 failed checks. With the token register's asynchronous reset removed, the reset test read 8,513 unknown or wrong outputs.
+
+The crossed corners (process against supply, temperature and the passives) and 30 mismatch samples of the trim and of both amplifier offsets are recorded in doc/corners.rst. No block missed a row at a crossing. Over 180 trim runs the trimmed output is at most 5.35 mV. The multi-frame records of the model (`make records`, commit aa37540) recovered every pixel's 1 % modulation within 0.0012 % of its input at tt and ss_hot, and the largest leak of another pixel's modulation was 0.0017 % of it, at the numerical floor of the run.
 
 ## 4 Use
 
@@ -103,20 +124,28 @@ The commands are listed below.
 | `make crossings` | runs the loop, logfit, buffer and startup benches at eight crossed corners (about 20 CPU minutes) |
 | `make mismatch` | runs the production trim and the offset bench with 30 mismatch samples at tt, ss_cold and ff_hot (about 90 CPU minutes) |
 | `make layout` | draws `scan_core` into build/layout/scan_core.gds |
+| `make records` | fits the model at tt and ss_hot and runs ten seconds of frames on it at each corner (about 100 CPU minutes) |
+| `make plots` | draws the datasheet's curves into doc/ from the run folders named by PLOT_RUNS |
+| `make reset-test` | synthesises the sequencer onto sky130_fd_sc_hd and runs the reset test on the RTL and on the gates |
+| `make flow` | routes the sequencer with the OpenROAD flow under build/flow and prints its violations and slacks (about 3 CPU minutes) |
 
 The sweeps run on two ngspice processes unless SWEEP_JOBS is given.
 
-The project needs the sign-off command `signoff`, which judges every row of the specification against the benches, and DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. It also needs ngspice with d_cosim, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Python 3 with pytest and matplotlib, and the SKY130 kit under `$PDK_ROOT`.
+The project needs the sign-off command `signoff`, which judges every row of the specification against the benches, and DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending. It also needs ngspice with d_cosim and OSDI, OpenVAF, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pytest and matplotlib, and the SKY130 kit under `$PDK_ROOT`.
 
 ## 5 Departures from the specification
 
 - The feedback element is pfet_01v8_lvt, not pfet_01v8. With its source and well tied, pfet_01v8 needs 0.46 to 1.00 V of source-gate voltage between 20 nA and 5 uA over corners, which would put VLOG below ground at any line voltage that an nfet_01v8 switch passes at 1.62 V. The low-threshold device has the same oxide, well and connection.
 - The sense OTA runs about twenty times faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 60 degrees of margin, and a 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
+- The model's lag is carried by two internal nodes on fixed capacitances (SCAN and VLOG, with the feedback device's EKV law and a tanh amplifier) and not by a single capacitance discharged by a conductance C / tau(I), as the POISE architecture, section 9, plans it. The extracted core passes its final value by about 110 mV at 1 us on a 5 uA to 20 nA step, which a single lag cannot follow: fitted to the small steps it missed the settle sequence by 179 mV, and by less with tau halved, so no bound could tell a model with tau halved (design failures, note 9.1). For small steps the two-node lag reduces to the planned one, and tau(I) is still fitted from small steps at five currents and both large steps.
 - The trim range is -149 to +139 mV about code 16 in steps of 9.3 mV. The specification asks for at least plus or minus 120 mV, which is met. The plus or minus 140 mV in steps of at most 9 mV of the POISE architecture, section 5, is not met: the step had to grow from 7.8 mV to reach 120 mV upwards, since only 15 steps lie above code 16.
 
 ## 6 Open points
 
 - On a 20 nA to 5 uA step SCAN rises to 0.83 to 0.97 V for a few hundred ns, because the sense OTA can sink only its 0.5 uA tail while C_FF lifts VLOG with SCAN. At ss and 1.62 V the raised SCAN starves the scan switch, so the new pixel's node rises past VDD (2.10 V at ss_cold) and the photodiode is briefly forward-biased. Settling is not affected, because the up step settles in under 1 us. A larger OTA tail cost too much loop margin, and a class-AB OTA output is not built (design failures, notes 1.8 and 5.4).
+- On a 5 uA to 20 nA step SCAN and the new pixel's node dip to 0.45 to 0.47 V, and VOUT first moves 43 to 51 mV against its final direction and then passes its final value by 88 to 121 mV. The tail of that overshoot sets the settling figure.
+- The sequencer in d_cosim drives every select line low until the first clock edge, so in the scanned benches the first slot after reset starts with VLOG at its upper limit (VOUT 1.59 V 12 us into that slot at 20 nA, tt). The model does not carry that limit, and its dynamic comparison leaves the first slot of each run out (design failures, note 9.5).
+- One sample at 20 nA carries about twice the VOUT step of a 1 % change in current as noise, so a 1 % pulse must be read from the mean of several frames.
 - The sense OTA's offset has a sigma of 13 to 16 mV and is the largest part of the spread before trim, which leaves 9.5 mV of trim range above the lowest ss_cold sample of 30.
 
 ## 7 Layout of the project
@@ -126,10 +155,12 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 | xschem/ | leaf schematics and symbols |
 | layout/ | the Magic script of `scan_core` |
 | spice/ | the top level |
-| rtl/, tb/ | the sequencer, its d_cosim wrapper and its self-checking testbench |
+| rtl/, tb/ | the sequencer, its d_cosim wrapper, its self-checking testbench and its reset test |
+| flow/ | the OpenROAD flow settings, constraints, pin order and timing report of the sequencer |
+| model/ | the Verilog-A model |
 | bench/ | ngspice testbenches, the pixel model and the bench fixtures |
-| scripts/ | bench measurements, the demonstration, the layout picture, the production trim script, and the sequencer's make rules |
+| scripts/ | bench measurements, the noise estimate, the model fit, the records, the flow's report reader, the demonstration, the curves and the layout picture, the production trim script, and the sequencer's make rules |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the crossed-corner and mismatch sweeps, outside CI |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design failures, corner and mismatch records, layout picture |
+| doc/ | datasheet with its curves, design review, design failures, model, records, corner and mismatch records, layout picture |
