@@ -108,7 +108,7 @@ The findings of the first review are listed below in order of severity.
        edge, and a 5 uA pixel then moves 25 mV per ns.
      - minor
      - Logical overlap from a local delay in each pair.
-     - settle bench prints the time both gates of pair 2 sit below 1.4 V on each edge
+     - core bench of signoff/core.toml prints the time both gates of slice 8 sit below 1.4 V on each edge (finding 14)
    * - 11
      - The CI time of the architecture was understated.
      - minor
@@ -313,7 +313,7 @@ benches were raised in the same reading. All six are listed below.
        averaging is given separately with its number of frames.
      - noise bench at tt and ss_hot; the goal that holds the 20 nA figure
        at or above the shot-noise floor sqrt(q / (tau I)), tau read from
-       the same run (@@NOISE_RATIO@@)
+       the same run (4.80 at tt, 4.98 at ss_hot)
    * - 24
      - The core bench fed the sense OTA a fixed 0.45 uA, the bias block's
        current at tt, at every corner, so the ss_hot and ff_hot figures of
