@@ -395,17 +395,22 @@ def peak(times, values, start, end):
     return max(inside + [value_at(times, values, start), value_at(times, values, end)])
 
 
-def wrong_way(times, values, start, end, final):
-    """Largest move of a record against the direction from its value at start to final.
-
-    Reads 0 when the record never moves the wrong way within [start, end].
-    """
+def _step(times, values, start, end, final):
+    """Value at start and the sign of the move from it to final."""
     if end <= start or end > times[-1]:
         raise MeasureError("the step window lies outside the record")
     origin = value_at(times, values, start)
     if final == origin:
         raise MeasureError("the step does not move the record")
-    direction = 1.0 if final > origin else -1.0
+    return origin, 1.0 if final > origin else -1.0
+
+
+def wrong_way(times, values, start, end, final):
+    """Largest move of a record against the direction from its value at start to final.
+
+    Reads 0 when the record never moves the wrong way within [start, end].
+    """
+    origin, direction = _step(times, values, start, end, final)
     against = [direction * (origin - value) for time, value in zip(times, values) if start <= time <= end]
     return max([0.0] + against)
 
@@ -415,12 +420,7 @@ def overshoot(times, values, start, end, final):
 
     Reads 0 when the record never passes final within [start, end].
     """
-    if end <= start or end > times[-1]:
-        raise MeasureError("the step window lies outside the record")
-    origin = value_at(times, values, start)
-    if final == origin:
-        raise MeasureError("the step does not move the record")
-    direction = 1.0 if final > origin else -1.0
+    origin, direction = _step(times, values, start, end, final)
     beyond = [direction * (value - final) for time, value in zip(times, values) if start <= time <= end]
     return max([0.0] + beyond)
 
