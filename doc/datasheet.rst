@@ -200,18 +200,19 @@ Verilog-A model, "RTL" the sequencer's source, "gates" its netlist mapped by
 Yosys onto sky130_fd_sc_hd and "layout" the routed sequencer. The sign-off command words the extracted rows in its own tables as
 met on the schematic, although its run folders hold the extracted core.
 
-The runs behind the figures are listed below. Every run but CI used one
-ngspice process, and CPU time is the user and system time of the command.
-Commits 01c4ac2 to 72b4f83 hold the same circuits as commit 5dc8fa1. Their
-testbenches differ from it in the settle testbench, which also prints the
-down-step figures, in the core testbench, which takes the sense OTA current
-from the bias block, and in the new noise testbench.
+The runs behind the figures are listed below. CPU time is the user and
+system time of the command. Commits 01c4ac2 to 72b4f83, and commit 4bf2cb2
+of run CI, hold the same circuits as commit 5dc8fa1. Their testbenches differ
+from it in the settle testbench, which also prints the down-step figures, in
+the core testbench, which takes the sense OTA current from the bias block, and
+in the new noise testbench. Run CI read the same figures as the CI run of
+commit 5dc8fa1 for every row of signoff/poise.toml that both ran.
 
 .. csv-table::
    :header: "Run", "Command", "Corners", "Commit", "CPU time"
    :widths: 6, 54, 20, 10, 10
 
-   CI, "`.ci/run` on a clean clone, `signoff run` on signoff/poise.toml and signoff/core.toml", "all rows", 5dc8fa1, "about 46 min"
+   CI, "`.ci/run` on a clean clone with an empty HOME, `signoff run` on signoff/poise.toml and signoff/core.toml", "all rows", 4bf2cb2, "1351 s wall on 8 cores"
    S1, "`signoff sim signoff/poise.toml settle --corner tt,ss_hot`", "tt, ss_hot", 01c4ac2, 215 s
    S2, "`signoff sim signoff/poise.toml settle --corner ss_cold,ff_hot`", "ss_cold, ff_hot", af235f1, 261 s
    L1, "`signoff sim signoff/poise.toml logfit --corner tt,ss_cold,ss_hot,ff_hot`", "all four", af235f1, 308 s
