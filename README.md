@@ -65,7 +65,7 @@ The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flo
 
 ## 3 Results
 
-The table below holds every row of the specification, and the project's own rows, with its figure at each corner. The figures come from `.ci/run` on a clean clone of commit 4bf2cb2 with an empty HOME and CI=true, run on 2026-12-20 on 8 cores in 1351 s (22.5 minutes of wall time). Its verdicts were SIGNOFF PASS for signoff/core.toml and SIGNOFF PASS for signoff/poise.toml, and signoff/pending is empty. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
+The table below holds every row of the specification, and the project's own rows, with its figure at each corner. The figures come from `.ci/run` on a clean clone of commit 4bf2cb2 with an empty HOME and CI=true, run on 2026-12-20 on 8 cores in 1351 s (22.5 minutes of wall time). Its verdicts were SIGNOFF PASS for signoff/core.toml and SIGNOFF PASS for signoff/poise.toml, and signoff/pending is empty. Commits after 4bf2cb2 change only the README and the datasheet. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
