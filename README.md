@@ -61,7 +61,7 @@ The figures of the drawn core are listed below, from `signoff run signoff/core.t
 
 Most of SCAN's capacitance is the 232 um metal-3 bus and the feedback device's n-well. The budget of the POISE architecture, section 4, gave the scan line wiring 20 fF and counted the n-well with the device.
 
-The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flow/config.mk and flow/constraint.sdc, run under build/flow), with CLK constrained at 100 ns, 20 ns port delays, a 5 % derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners of sky130_fd_sc_hd. The routed block is 57.2 by 57.2 um (3,276 um2) and holds 118 cells (21 flip-flops, 68 logic cells, 25 buffers and 4 clock-tree cells), not counting 31 tap cells and the fill. Its figures are in section 3. It is not drawn into the macro's layout, its GDS stays in build/, and it has no LVS, because the flow's own LVS step fails as installed.
+The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flow/config.mk and flow/constraint.sdc, run under build/flow), with CLK constrained at 100 ns, 20 ns port delays, a 5 % derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners of sky130_fd_sc_hd. In the CI run of section 3 the routed block is 57.2 by 57.2 um (3,276 um2) and holds 118 cells (21 flip-flops, 68 logic cells, 25 buffers and 4 clock-tree cells), not counting 31 tap cells and the fill. Its figures are in section 3. It is not drawn into the macro's layout, its GDS stays in build/, and it has no LVS, because the flow's own LVS step fails as installed.
 
 ## 3 Results
 
