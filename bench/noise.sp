@@ -1,7 +1,7 @@
 POISE noise bench
 * ==============================================================================
 * noise.sp
-* Output noise of a held pixel at three currents
+* Output noise of a held pixel at four currents
 * ==============================================================================
 
 .include ../spice/poise.spice
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 
 * 0.1 Hz to 1 GHz at each current, spectra and each device's integrated noise
-foreach label 20n 100n 5u
+foreach label 20n 100n 1u 5u
   alter ipix dc = $label
   op
   noise v(vout) ipix dec 20 0.1 1g 1

@@ -7,8 +7,10 @@
 VCLK   DCLK 0 pulse(0 {vdd} 9.9975u 5n 5n 9.995u 20u)
 RCLK   DCLK CLK 1k
 
-* reset released at 1 us, position 0 from the first edge
-VRESET DRESET 0 pwl(0 0 1u 0 1.005u {vdd})
+* RST_N starts high and is asserted at 10 ns, because d_cosim with Verilator
+* sees no falling edge of an input that starts low. Position 0 is then
+* selected during reset, as on silicon, and the token runs from the first edge.
+VRESET DRESET 0 pwl(0 {vdd} 10n {vdd} 10.005n 0 1u 0 1.005u {vdd})
 RRESET DRESET RST_N 1k
 RHOLD  DHOLD HOLD 1k
 

@@ -47,11 +47,11 @@ Xdut VDD 0 VREF REFLINE
 
 .control
 * down step onto position 2 at 70 us, up step onto position 3 at 310 us
-save v(vout) v(sel2) v(sel3) v(pix2) v(pix3) v(xdut.xcore.scan)
+save v(vout) v(vdd) v(sel2) v(sel3) v(pix2) v(pix3) v(xdut.xcore.scan)
 tran 100n 550u
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(vout) v(sel2) v(sel3) v(pix2) v(pix3) v(xdut.xcore.scan)
+wrdata settle.txt v(vout) v(vdd) v(sel2) v(sel3) v(pix2) v(pix3) v(xdut.xcore.scan)
 * final values read after 235 us of hold, down step then up step
 setplot const
 let final = vector(2)

@@ -805,3 +805,10 @@ other pixels are to be read against the noise of the mean of 30 frames.
   change in current as noise, so a 1 % pulse must be read from the mean of
   several frames (section 9).
 - The supply current is simulated at tt only, and the trim at 27 C only.
+- The ff_hot corner runs at 1.98 V, the top of the specification's supply,
+  which lies 30 mV beyond the 1.95 V up to which the kit models its 1.8 V
+  devices and times its sky130_fd_sc_hd fast library. At that corner the
+  select drivers and gates of all 17 slices, the five TRIM inverters and the
+  start-up device of `bias` see 1.98 V across gate or drain. The figures at
+  ff_hot are simulated beyond the model range, and the kit gives no
+  reliability figure there.

@@ -527,14 +527,20 @@ against their records. Those runs are not kept.
    slot readings against 20 for the model. The threshold is now half the
    highest level of all select lines in the record.
 
-9.5 First slot after reset (open)
-   The sequencer in d_cosim drives every select line low until the first
-   clock edge at 10 us, so in the scanned decks the transistors' VLOG starts
-   from its upper limit. VOUT reads 1.59 V 12 us into that first slot of
-   position 0 (20 nA, tt) against 0.951 V static, and the model reads
-   0.951 V. The model does not carry the limit, and the dynamic figure leaves
-   the first slot of each run out. The frame bench reads its frame long after
-   reset and does not see this.
+9.5 First slot after reset
+   The sequencer in d_cosim drove every select line low until the first
+   clock edge at 10 us, so in the scanned decks the transistors' VLOG started
+   from its upper limit. VOUT read 1.59 V 12 us into that first slot of
+   position 0 (20 nA, tt) against 0.951 V static, and the model read
+   0.951 V. The dynamic figure left the first slot of each run out. Starting
+   RST_N high and asserting it at 10 ns was not enough on its own. The token
+   register took its asynchronous reset from the synchroniser's output,
+   which Verilator starts low, so it saw no falling edge and SEL stayed low
+   until the first edge (SEL0 rose at 10.0 us in a deck of the sequencer
+   alone at tt). The token and HOLD registers now take RST_N itself as their
+   asynchronous reset and are held at position 0 synchronously until the
+   synchroniser releases them. SEL0 then rose at 11.7 ns in the same deck,
+   and the dynamic figure counts the first slot.
 
 10 Noise testbench
 ------------------

@@ -39,13 +39,17 @@ The sense loop is carried by two internal nodes on fixed capacitances: drop,
 the fall of SCAN below VREF, and vlog, VLOG referred to VOUT at code 16. The
 feedback device carries the current that the EKV law gives at vlog + drop,
 which is exactly I_eff with vlog at V_static and drop at zero. The sense
-amplifier drives vlog with itail tanh(drop / vota).
+amplifier drives vlog with a limited sinh. Its small-signal transconductance
+is itail / vota, its current grows exponentially with drop on a scale of
+vexpand, as the class-AB output of the sense amplifier does, and it stops at
+itail. With vexpand large it reduces to itail tanh(drop / vota), the law of a
+class-A amplifier.
 
 .. math::
 
    (C_{scan} + C_{fb})\,\dot{d} + C_{fb}\,\dot{v} = I_{fb}(v + d) - I_{eff}
 
-   (C_{log} + C_{fb})\,\dot{v} + C_{fb}\,\dot{d} = I_{tail} \tanh(d / V_{ota})
+   (C_{log} + C_{fb})\,\dot{v} + C_{fb}\,\dot{d} = I_{tail} \tanh\!\left(\frac{V_{exp}}{V_{ota}} \sinh\frac{d}{V_{exp}}\right)
 
    V_{OUT} = v + \Delta_{trim}\,(code - 16)
 
@@ -111,7 +115,12 @@ bench at the run's corner, and the others keep their defaults.
    * - vota
      - V
      - above 0, to 2 V
-     - sense amplifier input swing for tanh(1)
+     - itail over the sense amplifier's small-signal transconductance
+     - fitted
+   * - vexpand
+     - V
+     - above 0, to 10 V
+     - scale of the sense amplifier's expansive growth
      - fitted
    * - gswitch
      - S
@@ -188,7 +197,7 @@ The figures that the bench prints are listed below.
        ITRIM open
    * - v0_v, slope_mv_decade, ispec_ua, bend_5u_mv, trim_step_mv, keepalive_na
      - fitted static parameters, and B at 5 uA
-   * - cscan_ff, cfeedback_ff, clog_ff, itail_na, vota_mv
+   * - cscan_ff, cfeedback_ff, clog_ff, itail_na, vota_mv, vexpand_mv
      - fitted sense-loop parameters
    * - tau_20n_us to tau_5000n_us, tau_down_us, tau_up_us
      - mean delay of each small step and of both large steps on the model,

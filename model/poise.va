@@ -49,8 +49,10 @@ module poise(VDD, VSS, VREF, REFLINE, PIX, ITRIM, SEL, TRIM, VOUT);
     parameter real clog      = 0.2e-12  from (0.0:10e-12];
     (* units = "A", desc = "largest current of the sense amplifier into VLOG" *)
     parameter real itail     = 0.45e-6  from (0.0:100e-6];
-    (* units = "V", desc = "input swing of the sense amplifier for 76 % of itail" *)
+    (* units = "V", desc = "itail over the sense amplifier's quiescent transconductance" *)
     parameter real vota      = 0.1      from (0.0:2.0];
+    (* units = "V", desc = "scale of the sense amplifier's expansive growth" *)
+    parameter real vexpand   = 0.1      from (0.0:10.0];
 
     // pins
     (* units = "S", desc = "conductance that holds a pixel pin on its wire" *)
@@ -59,7 +61,7 @@ module poise(VDD, VSS, VREF, REFLINE, PIX, ITRIM, SEL, TRIM, VOUT);
     parameter real vedge     = 0.02     from (0.0:0.5];
 
     real threshold, weight, selected, ieff, nut, reference, inversion, rise, bend, vstatic;
-    real argument, softplus, ifeedback, code;
+    real argument, softplus, ifeedback, ratio, code;
     genvar k;
 
     // --------------------------------------------------------------------------
@@ -108,11 +110,20 @@ module poise(VDD, VSS, VREF, REFLINE, PIX, ITRIM, SEL, TRIM, VOUT);
             softplus = ln(1 + exp(argument));
         ifeedback = ispec * softplus * softplus;
 
+        // The amplifier is a limited sinh. Its small-signal transconductance is
+        // itail / vota, it grows with a scale of vexpand as a class-AB output
+        // does, and it stops at itail.
+        ratio = V(drop, VSS) / vexpand;
+        if (ratio > 40)
+            ratio = 40;
+        else if (ratio < -40)
+            ratio = -40;
+
         // SCAN and VLOG on fixed capacitances, the amplifier driving VLOG
         I(drop, VSS) <+ (cscan + cfeedback) * ddt(V(drop, VSS)) + cfeedback * ddt(V(vlog, VSS))
                         + ieff - ifeedback;
         I(vlog, VSS) <+ (clog + cfeedback) * ddt(V(vlog, VSS)) + cfeedback * ddt(V(drop, VSS))
-                        - itail * tanh(V(drop, VSS) / vota);
+                        - itail * tanh(vexpand / vota * sinh(ratio));
 
         // trim code and level shift
         code = 0;

@@ -29,9 +29,10 @@ module scan_sequencer (
     assign reset_released = reset_stages[1];
 
     // Hold
-    always_ff @(posedge clk or negedge reset_released)
-        if (!reset_released) hold_stages <= 2'b00;
-        else                 hold_stages <= {hold_stages[0], hold};
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)               hold_stages <= 2'b00;
+        else if (!reset_released) hold_stages <= 2'b00;
+        else                      hold_stages <= {hold_stages[0], hold};
 
     assign hold_synchronised = hold_stages[1];
 
@@ -42,11 +43,17 @@ module scan_sequencer (
     // Exactly one bit set. An unknown register makes this unknown, never true.
     assign single_token = (sel != 17'd0) && ((sel & (sel - 17'd1)) == 17'd0);
 
-    // Reset holds position 0. A register that is not one-hot reloads position 0
-    // on the next edge whatever HOLD is, and the else branch also catches an
-    // unknown single_token in simulation.
-    always_ff @(posedge clk or negedge reset_released)
-        if (!reset_released)
+    // RST_N sets position 0 at once and the synchroniser holds it there until
+    // release. The pin, not reset_released, is the asynchronous reset, because
+    // a two-state simulator (Verilator in d_cosim) sees no edge on a derived
+    // reset that starts low.
+    // A register that is not one-hot reloads position 0 on the next edge
+    // whatever HOLD is, and the else branch also catches an unknown
+    // single_token in simulation.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            sel <= 17'd1;
+        else if (!reset_released)
             sel <= 17'd1;
         else if (single_token) begin
             if (!hold_synchronised)

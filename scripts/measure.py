@@ -377,6 +377,8 @@ def bench_settle(folder):
     figures["scan_peak_v"] = peak(times, scan, windows["down"][0], end)
     figures["pixel_peak_v"] = peak(times, column(table, "v(pix3)"), start, end)
     figures["wrong_way_mv"] = wrong_way(times, vout, start, end, final) * 1e3
+    figures["pixel_margin_v"] = pixel_margin(figures["pixel_peak_v"], peak(times, scan, start, end),
+                                             supply_level(table))
 
     # SCAN, pixel 2 and VOUT on the down step
     start, end, final = windows["down"]
@@ -385,6 +387,24 @@ def bench_settle(folder):
     figures["down_wrong_way_mv"] = wrong_way(times, vout, start, end, final) * 1e3
     figures["down_overshoot_mv"] = overshoot(times, vout, start, end, final) * 1e3
     return figures
+
+
+def supply_level(table):
+    """The steady supply of a run, from its v(vdd) column."""
+    levels = column(table, "v(vdd)")
+    if not levels or min(levels) <= 0 or max(levels) - min(levels) > 1e-3:
+        raise MeasureError("the record needs one steady positive supply")
+    return levels[0]
+
+
+def pixel_margin(pixel_peak, scan_peak, supply, above_scan=0.05, below_supply=0.3):
+    """Room left under the new pixel node's bound on the up step.
+
+    The node may rise at most above_scan past SCAN's own peak, and never
+    within below_supply of the supply. Negative when the node passes the
+    lower of the two bounds.
+    """
+    return min(scan_peak + above_scan, supply - below_supply) - pixel_peak
 
 
 def peak(times, values, start, end):

@@ -45,9 +45,11 @@ SETTLE_END = 124e-6
 FRAME_END = 384e-6
 
 # sense-loop parameters: start of the fit and the model's declared ranges
-LOOP_START = {"cscan": 0.35e-12, "cfeedback": 0.3e-12, "clog": 0.2e-12, "itail": 0.45e-6, "vota": 0.1}
+LOOP_START = {"cscan": 0.35e-12, "cfeedback": 0.3e-12, "clog": 0.2e-12, "itail": 2e-6, "vota": 0.1,
+              "vexpand": 0.1}
 LOOP_RANGE = {"cscan": (1e-14, 1e-11), "cfeedback": (1e-14, 1e-11), "clog": (1e-14, 1e-11),
-              "itail": (1e-9, 1e-4), "vota": (1e-3, 2.0)}
+              "itail": (1e-9, 1e-4), "vota": (1e-3, 2.0), "vexpand": (1e-3, 10.0)}
+EXPAND_LIMIT = 40
 SLOPE_RANGE = (0.02, 0.2)
 ISPEC_RANGE = (1e-9, 1.0)
 
@@ -215,6 +217,21 @@ def fit_readings(times, values, steps=STEPS, offsets=FIT_OFFSETS):
 # Sense loop
 # ------------------------------------------------------------------------------
 
+def amplifier_current(drop, itail, vota, vexpand):
+    """Current of the sense amplifier into VLOG, and its slope, for SCAN's fall.
+
+    A limited sinh: itail tanh(vexpand / vota sinh(drop / vexpand)). Its small
+    signal transconductance is itail / vota, it grows exponentially with a
+    scale of vexpand as a class-AB output does, and it stops at itail. With
+    vexpand large it falls back to itail tanh(drop / vota).
+    """
+    ratio = max(-EXPAND_LIMIT, min(EXPAND_LIMIT, drop / vexpand))
+    drive = vexpand / vota * math.sinh(ratio)
+    slant = math.tanh(drive)
+    slope = itail * (1 - slant * slant) * math.cosh(ratio) / vota if abs(ratio) < EXPAND_LIMIT else 0.0
+    return itail * slant, slope
+
+
 def simulate_loop(edges, reads, static, loop, floor_width=IFLOOR):
     """Model VOUT at code 16 at the reading times, for a selected current that
     steps at the given edges, from rest at the first current.
@@ -227,7 +244,7 @@ def simulate_loop(edges, reads, static, loop, floor_width=IFLOOR):
     nut = slope / LN10
     a11, a12 = loop["cscan"] + loop["cfeedback"], loop["cfeedback"]
     a21, a22 = loop["cfeedback"], loop["clog"] + loop["cfeedback"]
-    tail, swing = loop["itail"], loop["vota"]
+    tail, swing, expand = loop["itail"], loop["vota"], loop["vexpand"]
     if sorted(reads) != list(reads):
         raise MeasureError("reading times are not in order")
 
@@ -235,9 +252,8 @@ def simulate_loop(edges, reads, static, loop, floor_width=IFLOOR):
         argument = offset + (target - vlog - drop) / (2 * nut)
         plus = _softplus(argument)
         sigmoid = 1 / (1 + math.exp(-argument)) if argument > -30 else math.exp(argument)
-        slant = math.tanh(drop / swing)
-        return (ispec * plus * plus - current, tail * slant,
-                -ispec * plus * sigmoid / nut, tail * (1 - slant * slant) / swing)
+        amplifier, slope = amplifier_current(drop, tail, swing, expand)
+        return ispec * plus * plus - current, amplifier, -ispec * plus * sigmoid / nut, slope
 
     def operating(current):
         current = floor(current, floor_width)
@@ -381,15 +397,10 @@ def slot_starts(table, positions=17):
 
 
 def slot_readings(table, offsets=READINGS):
-    """(position, start, offset, VOUT) for every offset that lies inside the record.
-
-    The first slot is left out. It follows the start of the run, when the
-    sequencer selects no position yet and the transistors' VLOG sits at its
-    upper limit, which the model does not carry.
-    """
+    """(position, start, offset, VOUT) for every offset that lies inside the record."""
     times, vout = column(table, "time"), column(table, "v(vout)")
     return [(position, start, offset, value_at(times, vout, start + offset))
-            for position, start in slot_starts(table)[1:] for offset in offsets if start + offset <= times[-1]]
+            for position, start in slot_starts(table) for offset in offsets if start + offset <= times[-1]]
 
 
 def dynamic_error(transistor, model, offsets=READINGS, skew=20e-9):
@@ -559,7 +570,7 @@ def model_card(static, trim_step, keepalive, loop):
     values = [("v0", static["v0"]), ("slope", static["slope"]), ("ispec", static["ispec"]),
               ("trim_step", trim_step), ("keepalive", keepalive), ("ifloor", IFLOOR),
               ("cscan", loop["cscan"]), ("cfeedback", loop["cfeedback"]), ("clog", loop["clog"]),
-              ("itail", loop["itail"]), ("vota", loop["vota"])]
+              ("itail", loop["itail"]), ("vota", loop["vota"]), ("vexpand", loop["vexpand"])]
     lines = [".model poise_fit poise"] + [f"+ {name:<9} = {value:.6e}" for name, value in values]
     return "\n".join(lines) + "\n"
 
@@ -691,6 +702,7 @@ def bench(folder, root, header, netlist, vdd):
     figures["clog_ff"] = loop["clog"] * 1e15
     figures["itail_na"] = loop["itail"] * 1e9
     figures["vota_mv"] = loop["vota"] * 1e3
+    figures["vexpand_mv"] = loop["vexpand"] * 1e3
     for name, tau in step_taus(model_steps).items():
         figures[f"tau_{name}_us"] = tau * 1e6
     for name, tau in step_taus(steps).items():

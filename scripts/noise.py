@@ -12,7 +12,9 @@ import sys
 from measure import MeasureError, column, read_table
 
 CHARGE = 1.602176634e-19
-CURRENTS = {"20n": 20e-9, "100n": 100e-9, "5u": 5e-6}
+CURRENTS = {"20n": 20e-9, "100n": 100e-9, "1u": 1e-6, "5u": 5e-6}
+PULSE_BAND = (0.5, 5.0)
+PULSE_CURRENTS = ("20n", "1u")
 LOWER = 0.1
 FRAME = 340e-6
 FRAMES = 30
@@ -120,6 +122,22 @@ def averaged_variance(frequencies, densities, lower, upper, frames, period):
     return low + integrate(frequencies, densities, rate, upper) / frames
 
 
+def pulse_band_variance(frequencies, densities, lower, upper, band, period):
+    """Variance in a low band of a record sampled once a period.
+
+    The density inside the band stays, and the variance of one sample folds
+    evenly over zero to half the sampling rate, so the band takes its width
+    over half the rate. The sample's variance is taken over the whole
+    spectrum, so the band's own part is counted twice, which is small
+    beside the folded part.
+    """
+    low, high = band
+    if not lower <= low < high or period <= 0 or high >= 0.5 / period:
+        raise MeasureError("the pulse band must lie between the spectrum's start and half the sampling rate")
+    inside = integrate(frequencies, densities, low, high)
+    return inside + integrate(frequencies, densities, lower, upper) * (high - low) * 2 * period
+
+
 # ------------------------------------------------------------------------------
 # Figures of one current
 # ------------------------------------------------------------------------------
@@ -151,12 +169,14 @@ def noise_figures(frequencies, onoise, inoise, current, lower=LOWER, frames=FRAM
     share = rms / (gain * current)
     floor = math.sqrt(CHARGE / (tau * current))
     averaged = math.sqrt(averaged_variance(frequencies, total, lower, upper, frames, period))
+    pulse = math.sqrt(pulse_band_variance(frequencies, total, lower, upper, PULSE_BAND, period))
     return {"rms_v": rms, "fraction": share, "step_v": gain * current * math.log(1.01),
             "slope_v_decade": gain * current * math.log(10), "pole_hz": pole, "tau_s": tau,
             "floor": floor, "floor_ratio": share / floor, "averaged_rms_v": averaged,
             "averaged_fraction": averaged / (gain * current),
             "photocurrent_v": math.sqrt(integrate(frequencies, shot, lower, upper)),
-            "circuit_v": math.sqrt(integrate(frequencies, [out ** 2 for out in onoise], lower, upper))}
+            "circuit_v": math.sqrt(integrate(frequencies, [out ** 2 for out in onoise], lower, upper)),
+            "pulse_band_v": pulse, "pulse_band_fraction": pulse / (gain * current)}
 
 
 # ------------------------------------------------------------------------------
@@ -302,6 +322,9 @@ def bench_noise(folder):
         figures[f"floor_{label}_pct"] = result["floor"] * 100
         if label == "20n":
             figures["floor_ratio"] = result["floor_ratio"]
+        if label in PULSE_CURRENTS:
+            figures[f"pulse_{label}_uv"] = result["pulse_band_v"] * 1e6
+            figures[f"pulse_{label}_pct"] = result["pulse_band_fraction"] * 100
 
         variance = result["rms_v"] ** 2
         ranked = [("photocurrent shot noise", result["photocurrent_v"])] + contributors(totals, cells)

@@ -549,3 +549,30 @@ def test_core_bench_select_that_never_falls_fails():
     select = [ramp(0.0, 1.8, 50e-9, 52e-9)(t) for t in times]
     with pytest.raises(measure.MeasureError):
         measure.gate_gaps(times, select, select, [1.8 - v for v in select])
+
+
+# ------------------------------------------------------------------------------
+# Pixel node bound on the up step
+# ------------------------------------------------------------------------------
+
+def test_pixel_margin_under_the_scan_bound():
+    assert measure.pixel_margin(0.82, 0.80, 1.8) == pytest.approx(0.03, abs=1e-12)
+
+
+def test_pixel_margin_under_the_supply_bound():
+    # the supply bound is the lower one at 1.62 V once SCAN passes 1.27 V
+    assert measure.pixel_margin(1.40, 1.30, 1.62) == pytest.approx(-0.08, abs=1e-12)
+
+
+def test_pixel_margin_negative_above_scan():
+    assert measure.pixel_margin(1.84, 0.89, 1.62) == pytest.approx(0.94 - 1.84, abs=1e-12)
+
+
+def test_supply_level_read_from_the_record():
+    assert measure.supply_level({"v(vdd)": [1.62, 1.6201, 1.62]}) == pytest.approx(1.62)
+
+
+def test_supply_level_missing_or_uneven_fails():
+    for table in ({"v(vout)": [0.9, 0.9]}, {"v(vdd)": [1.62, 1.98]}, {"v(vdd)": [0.0, 0.0]}):
+        with pytest.raises(measure.MeasureError):
+            measure.supply_level(table)

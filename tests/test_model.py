@@ -18,7 +18,11 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "model.py")
 
 STATIC = {"v0": 0.891, "slope": 0.084, "ispec": 30e-6}
-LOOP = {"cscan": 0.36e-12, "cfeedback": 0.29e-12, "clog": 0.25e-12, "itail": 0.36e-6, "vota": 0.134}
+LOOP = {"cscan": 0.36e-12, "cfeedback": 0.29e-12, "clog": 0.25e-12, "itail": 0.36e-6, "vota": 0.134,
+        "vexpand": 10.0}
+# a class-AB amplifier: 20 uS quiescent, e-fold every 40 mV, at most 12 uA
+EXPANSIVE = {"cscan": 0.36e-12, "cfeedback": 0.29e-12, "clog": 0.25e-12, "itail": 12e-6, "vota": 0.6,
+             "vexpand": 0.04}
 
 
 # ------------------------------------------------------------------------------
@@ -199,6 +203,45 @@ def test_loop_fit_tells_a_doubled_feedback_capacitance():
     assert fitted["cfeedback"] == pytest.approx(2 * LOOP["cfeedback"], rel=0.2)
 
 
+def test_amplifier_falls_back_to_tanh():
+    for drop in (-0.2, -0.02, 0.01, 0.15):
+        current, _ = model.amplifier_current(drop, 0.36e-6, 0.134, 10.0)
+        assert current == pytest.approx(0.36e-6 * math.tanh(drop / 0.134), rel=1e-3)
+
+
+def test_amplifier_grows_past_its_linear_law():
+    # 20 uS at rest, so 2 uA at 100 mV if linear; 0.04 sinh(2.5) / 0.6 = 0.40
+    # drives 12 tanh(0.40) = 4.6 uA, and 0.2 V reaches the 12 uA limit
+    small, slope = model.amplifier_current(1e-4, 12e-6, 0.6, 0.04)
+    assert slope == pytest.approx(20e-6, rel=1e-3)
+    assert small == pytest.approx(2e-9, rel=1e-3)
+    assert model.amplifier_current(0.1, 12e-6, 0.6, 0.04)[0] == pytest.approx(12e-6 * math.tanh(0.04 / 0.6 * math.sinh(2.5)), rel=1e-9)
+    assert model.amplifier_current(-0.2, 12e-6, 0.6, 0.04)[0] == pytest.approx(-12e-6 * math.tanh(0.04 / 0.6 * math.sinh(5.0)), rel=1e-9)
+    assert model.amplifier_current(5.0, 12e-6, 0.6, 0.04)[0] == pytest.approx(12e-6)
+
+
+def test_amplifier_slope_matches_its_current():
+    for drop in (-0.12, 0.03, 0.09):
+        step = 1e-6
+        upper = model.amplifier_current(drop + step, 12e-6, 0.6, 0.04)[0]
+        lower = model.amplifier_current(drop - step, 12e-6, 0.6, 0.04)[0]
+        assert model.amplifier_current(drop, 12e-6, 0.6, 0.04)[1] == pytest.approx((upper - lower) / (2 * step), rel=1e-4)
+
+
+def test_loop_fit_recovers_a_known_expansive_loop():
+    times, values = loop_record(EXPANSIVE)
+    fitted = model.fit_loop(times, values, STATIC, SHORT)
+    edges, _ = model.step_edges(SHORT)
+    reads, truth, _ = model.fit_readings(times, values, SHORT)
+    again = model.simulate_loop(edges, reads, STATIC, fitted)
+    assert max(abs(a - b) for a, b in zip(again, truth)) < 1e-3
+    assert fitted["cfeedback"] == pytest.approx(EXPANSIVE["cfeedback"], rel=0.2)
+    # a tanh with the same quiescent transconductance misses the record
+    tanh = dict(fitted, vexpand=10.0)
+    missed = model.simulate_loop(edges, reads, STATIC, tanh)
+    assert max(abs(a - b) for a, b in zip(missed, truth)) > 3e-3
+
+
 def test_loop_readings_out_of_order_fail():
     edges, _ = model.step_edges(SHORT)
     with pytest.raises(model.MeasureError):
@@ -280,11 +323,11 @@ def test_dynamic_error_in_both_orders():
     assert model.dynamic_error(one, other)[1] == 3
 
 
-def test_dynamic_error_leaves_out_the_first_slot():
+def test_dynamic_error_counts_the_first_slot():
     transistor = scan_record({(0, 2.0): 0.6})
     size, position, _ = model.dynamic_error(transistor, scan_record({(1, 12.0): 0.001}))
-    assert size == pytest.approx(0.001)
-    assert position == 1
+    assert size == pytest.approx(0.6)
+    assert position == 0
 
 
 def test_dynamic_error_of_different_slots_fails():

@@ -248,3 +248,37 @@ def test_bench_figures(tmp_path):
 def test_bench_without_a_current_exits_non_zero(tmp_path):
     write_bench(tmp_path, skip="100n")
     assert noise.main([str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Pulse band
+# ------------------------------------------------------------------------------
+
+def test_white_noise_folds_into_the_pulse_band():
+    # 1e-12 V^2/Hz from 0.1 Hz to 1 MHz, sampled at 1 kHz: the band keeps
+    # 4.5e-12 V^2 of its own and takes 9 Hz / 1 kHz of the 1e-6 V^2 sample
+    frequencies = [0.1, 1.0, 10.0, 1e6]
+    variance = noise.pulse_band_variance(frequencies, [1e-12] * 4, 0.1, 1e6, (0.5, 5.0), 1e-3)
+    assert variance == pytest.approx(4.5e-12 + (1e6 - 0.1) * 1e-12 * 9e-3, rel=1e-6)
+
+
+def test_flicker_noise_stays_in_the_pulse_band():
+    # 1/f at 1e-8 V^2 at 1 Hz, over a spectrum that ends at 100 Hz
+    frequencies = [0.1, 1.0, 10.0, 100.0]
+    densities = [1e-8 / frequency for frequency in frequencies]
+    variance = noise.pulse_band_variance(frequencies, densities, 0.1, 100.0, (0.5, 5.0), 1e-3)
+    inside = 1e-8 * math.log(10)
+    folded = 1e-8 * math.log(1000) * 9e-3
+    assert variance == pytest.approx(inside + folded, rel=1e-3)
+
+
+def test_pulse_band_above_half_the_rate_fails():
+    with pytest.raises(measure.MeasureError):
+        noise.pulse_band_variance([0.1, 1e6], [1e-12, 1e-12], 0.1, 1e6, (0.5, 5.0), 0.2)
+
+
+def test_bench_prints_the_pulse_band(tmp_path):
+    write_bench(tmp_path)
+    figures, _ = noise.bench_noise(str(tmp_path))
+    assert figures["pulse_20n_uv"] > 0 and figures["pulse_1u_uv"] > 0
+    assert "pulse_5u_uv" not in figures
