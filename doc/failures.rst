@@ -527,20 +527,27 @@ against their records. Those runs are not kept.
    slot readings against 20 for the model. The threshold is now half the
    highest level of all select lines in the record.
 
-9.5 First slot after reset
+9.5 First slot after reset (open)
    The sequencer in d_cosim drove every select line low until the first
    clock edge at 10 us, so in the scanned decks the transistors' VLOG started
    from its upper limit. VOUT read 1.59 V 12 us into that first slot of
    position 0 (20 nA, tt) against 0.951 V static, and the model read
-   0.951 V. The dynamic figure left the first slot of each run out. Starting
-   RST_N high and asserting it at 10 ns was not enough on its own. The token
-   register took its asynchronous reset from the synchroniser's output,
-   which Verilator starts low, so it saw no falling edge and SEL stayed low
-   until the first edge (SEL0 rose at 10.0 us in a deck of the sequencer
-   alone at tt). The token and HOLD registers now take RST_N itself as their
-   asynchronous reset and are held at position 0 synchronously until the
-   synchroniser releases them. SEL0 then rose at 11.7 ns in the same deck,
-   and the dynamic figure counts the first slot.
+   0.951 V. Starting RST_N high and asserting it at 10 ns was not enough on
+   its own. The token register took its asynchronous reset from the
+   synchroniser's output, which Verilator starts low, so it saw no falling
+   edge and SEL stayed low until the first edge (SEL0 rose at 10.0 us in a
+   deck of the sequencer alone at tt). The token and HOLD registers now take
+   RST_N itself as their asynchronous reset and are held at position 0
+   synchronously until the synchroniser releases them, and SEL0 rose at
+   11.7 ns in the same deck. The first slot is still off. The operating
+   point is taken before d_cosim drives SEL0, so SCAN starts at 1 mV. After
+   SEL0 rises it shares charge with pixel 0 (0.456 V) and then climbs with
+   the pixel's 20 nA, reaching 0.58 V at 12 us and 0.594 V at 20 us, while
+   VOUT stays at 1.605 V (settle bench, ss_cold, commit befc820). In the model
+   bench at tt the transistors' VOUT read 1.594 V 12 us into the slot, and
+   the dynamic figure with the first slot counted read 655.6 mV, 4 us into
+   it. The dynamic figure still leaves the first slot out. On silicon RST_N
+   holds position 0 from power-up, and the rise of SCAN is part of start-up.
 
 10 Noise testbench
 ------------------

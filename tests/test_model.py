@@ -323,11 +323,11 @@ def test_dynamic_error_in_both_orders():
     assert model.dynamic_error(one, other)[1] == 3
 
 
-def test_dynamic_error_counts_the_first_slot():
+def test_dynamic_error_leaves_out_the_first_slot():
     transistor = scan_record({(0, 2.0): 0.6})
     size, position, _ = model.dynamic_error(transistor, scan_record({(1, 12.0): 0.001}))
-    assert size == pytest.approx(0.6)
-    assert position == 0
+    assert size == pytest.approx(0.001)
+    assert position == 1
 
 
 def test_dynamic_error_of_different_slots_fails():
