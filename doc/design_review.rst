@@ -333,3 +333,144 @@ benches were raised in the same reading. All six are listed below.
        values, VOUT's wrong-way move and its overshoot past the final value
        for the down step, as it prints the up step's figures.
      - settle bench, printed figures at every corner
+
+5 Review of the built specification
+------------------------------------
+
+With the specification built, the landed circuits were read by one analog
+reviewer who ran operating points, AC decks and benches of its own at the
+locked corners and at crossings (extracted core, commit eeb10a6). No row
+failed. The three serious findings are listed below, and each was repaired
+with the second sense amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 26
+     - At ff_hot (1.98 V, 85 C) 224 devices (every select driver and gate
+       of the 17 slices, the five TRIM inverters, the start-up device XM5A)
+       see 1.98 V across gate or drain. The kit models its 1.8 V devices for
+       VDS and VGS of 0 to 1.95 V, and the routed sequencer's fast corner is
+       the kit's 1.95 V library.
+     - serious
+     - The specification's supply is kept. The datasheet's limitations state
+       that ff_hot lies 30 mV beyond the kit's model range and that the kit
+       gives no reliability figure there.
+     - the datasheet, section 10; ff_hot stays a locked corner
+   * - 27
+     - At ff, 1.62 V and 85 C VLOG is 0.933 V at 20 nA and 1.034 V in the
+       keep-alive slot. The buffer's pfet_01v8 pair left its tail 18 mV of
+       source-drain voltage, 30 % of its current at 20 nA, and no locked
+       corner or crossing ran that case.
+     - serious
+     - The buffer's pair is pfet_01v8_lvt, and `make crossings` gains the
+       crossing ff_low_hot (ff, 1.62 V, 85 C, passives low). The buffer
+       bench prints the tail's source-drain voltage.
+     - `make crossings`, buffer, logfit and loop at ff_low_hot (doc/corners.rst)
+   * - 28
+     - No bench measured supply rejection. With VDD driven and position 8 at
+       20 nA, VOUT read -36.5 dB at 10 Hz and -25.4 dB at 1 MHz at ss_hot.
+     - serious
+     - The psrr bench prints VOUT's rejection at 10 Hz, 1 kHz, 10 kHz,
+       100 kHz and 1 MHz at every corner, under a goal of at least 50 dB
+       from 10 Hz to 10 kHz.
+     - psrr bench at every corner, row supply_rejection and its goal
+
+Two minor points of the same reading went with the bias work: the cascode
+XM2C had 5 mV across it at ss_cold and 1.62 V, and the keep-alive spans 1.36
+to 2.07 nA over the corners. Both are in the datasheet.
+
+6 Review of the second sense amplifier
+--------------------------------------
+
+The plan of the second sense amplifier was read by one reviewer against the
+specification, the whole plan, the findings above and the built design, by
+hand calculation. One finding was blocking and three serious, and the plan
+was fixed before the work began. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 29
+     - A bias filter below 1 kHz has a time constant of at least 159 us, so
+       a filtered current needs at least 623 us to come within 2 %, against
+       the 20 us of the start-up row. Judged on the core current instead,
+       the row would pass while the level shift was still 1 % off for
+       0.7 ms after power-up.
+     - blocking
+     - The filter corners are at least 50 kHz, and the start-up bench takes
+       its figure on the IBUF line, which passes a filtered mirror.
+     - row bias_startup at every corner; the bias_startup_open fault
+   * - 30
+     - The string reaches 141 mV above code 16 and the ss_cold mean before
+       trim is -108.2 mV, so a goal on the trim range left at the worst of
+       30 samples could not be met even without mismatch.
+     - serious
+     - The goal is the trim reach beyond the untrimmed mean in untrimmed
+       sigmas, counting the row's 8 mV, at least 4.5 at tt, ss_cold and
+       ff_hot. The span of the string is kept.
+     - `make mismatch`, 30 samples (doc/corners.rst)
+   * - 31
+     - A mirror of at least 16 um2 a device carries at least 177 fF, so at a
+       third of the pair's transconductance its pole is at most 11.2 MHz,
+       which against a 5 uA crossover of up to 8 MHz costs about 16 degrees.
+     - serious
+     - The mirror's area is set by its pole, at least three times the 5 uA
+       crossover at 85 C and ff_hot, and the capacitance on OTAOUT grows
+       with the OTA's transconductance so that the crossover stays near
+       today's.
+     - row sense_margin_5u at every corner and the margin goal of 62.5 deg
+   * - 32
+     - The buffer's mirror gave 0.17 mV of the buffer's 0.20 mV noise line.
+       With it unchanged and every other line at budget, one 20 nA sample
+       would carry 0.33 mV, 2.3 times the floor.
+     - serious
+     - The buffer's first stage is part of the step: its mirror in strong
+       inversion at a third of its pair's transconductance, pair and tail
+       sized for noise, the budget made at tt and ss_hot.
+     - noise bench at tt and ss_hot, the goal of 2.0 on the floor ratio
+   * - 33
+     - The SCAN goal alone lets the ss_cold pixel run to forward bias,
+       because the scan switch passes 5 uA with 20 mV only up to 0.72 V at
+       ss_cold and 0.76 V at ss_hot.
+     - minor
+     - The pixel-node goal (at most the SCAN peak + 0.05 V and VDD - 0.3 V)
+       binds SCAN near those levels.
+     - settle bench, pixel_margin_v at every corner and its goal
+   * - 34
+     - A filter on the tail mirror's gate moves 0.01 % of its step within
+       the 15 ns edge, so an adaptive current fed through it would leave the
+       output class A.
+     - minor
+     - The sense OTA is a current-mirror OTA with resistive local
+       common-mode feedback. Its tail is fixed, and its output devices take
+       their gates from the pair's drains, which no filter touches.
+     - settle bench, SCAN's peak and lowest value at every corner
+   * - 35
+     - A tanh amplifier term matched to the quiescent transconductance gives
+       2.9 I_q at a 100 mV error, against 10 I_q or more from a class-AB
+       output.
+     - minor
+     - The model's amplifier term is a limited sinh, which reduces to the
+       tanh for a large expansion scale, and the bench fits that scale.
+     - rows model_agreement and model_dynamic at tt; the fit's test with a
+       known expansive law
+   * - 36
+     - A pfet_01v8 pair sized for 0.12 V under a 1.5 uA tail at ss_cold adds
+       0.1 to 0.2 pF to SCAN and raises the noise gain.
+     - minor
+     - The pair is pfet_01v8_lvt, and its gate is counted in SCAN's
+       extracted capacitance.
+     - SCAN's extracted capacitance (README, section 2); the noise bench
