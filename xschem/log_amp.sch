@@ -110,9 +110,9 @@ spiceprefix=X
 T {diode for the bias sink,
 long for low noise} 180 -470 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -330 0 0 {name=MT
-W=10
+W=12
 L=4
-nf=5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,8 +123,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {1:5 tail copy,
-2.25 uA at tt} 420 -470 0 0 0.2 0.2 {layer=4}
+T {1:6 tail copy,
+2.6 uA at tt} 420 -470 0 0 0.2 0.2 {layer=4}
 T {input pair} 420 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -140 0 0 {name=MIN
 W=28
@@ -160,23 +160,23 @@ CM at ff_hot} 300 -200 0 0 0.2 0.2 {layer=4}
 T {loads and common-mode resistors} 180 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 280 40 0 0 {name=RX
 W=0.35
-L=244
+L=211
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 520 40 0 1 {name=RY
 W=0.35
-L=244
+L=211
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 260 40 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {222 kohm, X and Y swing
+T {192 kohm, X and Y swing
 0.25 V at full switching} 300 -10 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 1 {name=MLX
-W=0.7
-L=8
+W=0.77
+L=7.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,8 +189,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 620 160 0 0 {name=MLY
-W=0.7
-L=8
+W=0.77
+L=7.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,8 +202,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {strong inversion, gm a third
-of the pair's, 5.6 um2} 300 200 0 0 0.2 0.2 {layer=4}
+T {strong inversion, gm 0.3 of
+the pair's, 5.6 um2} 300 200 0 0 0.2 0.2 {layer=4}
 T {output} 820 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -330 0 1 {name=MPD
 W=4
@@ -236,8 +236,8 @@ spiceprefix=X
 T {1:1 mirror, pole at P
 far above crossover} 900 -470 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 0 {name=MOY
-W=0.7
-L=8
+W=0.42
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -250,8 +250,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MOX
-W=0.7
-L=8
+W=0.42
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -263,13 +263,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {1:1 copy of MLY,
-drives the P mirror} 870 300 0 0 0.2 0.2 {layer=4}
-T {1:1 copy of MLX,
-sinks when SCAN rises} 1070 300 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-T {sets the 5 uA crossover
-with the OTA's Gm} 1220 150 0 0 0.2 0.2 {layer=4}
+T {1:1 copy of MLY, small
+gate keeps the Y pole high} 870 300 0 0 0.2 0.2 {layer=4}
+T {1:1 copy of MLX, sinks
+when SCAN rises} 1070 300 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
+T {1.1 pF holds the 5 uA
+crossover near 3.9 MHz} 1220 150 0 0 0.2 0.2 {layer=4}
 T {feedback} 1300 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -150 0 0 {name=CFF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 T {top plate on SCAN, the feedback
