@@ -52,8 +52,7 @@ N 640 60 800 60 {lab=Y}
 N 800 60 800 240 {lab=Y}
 N 800 240 820 240 {lab=Y}
 N 860 270 860 420 {lab=VSS}
-N 860 240 960 240 {lab=VSS}
-N 960 240 960 420 {lab=VSS}
+N 860 240 920 240 {lab=VSS}
 N 860 -400 860 -360 {lab=VDD}
 N 860 -330 760 -330 {lab=VDD}
 N 760 -330 760 -400 {lab=VDD}
@@ -70,7 +69,6 @@ N 1000 -60 1000 240 {lab=X}
 N 1000 240 1020 240 {lab=X}
 N 1060 270 1060 420 {lab=VSS}
 N 1060 240 1160 240 {lab=VSS}
-N 1160 240 1160 420 {lab=VSS}
 N 1060 -20 1240 -20 {lab=OTAOUT}
 N 1200 -20 1200 70 {lab=OTAOUT}
 N 1200 130 1200 420 {lab=VSS}
@@ -172,6 +170,8 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 260 40 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 240 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 240 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {192 kohm, X and Y swing
 0.25 V at full switching} 300 -10 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 1 {name=MLX
