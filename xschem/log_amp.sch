@@ -236,7 +236,7 @@ spiceprefix=X
 T {1:1 mirror, pole at P
 far above crossover} 900 -470 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 0 {name=MOY
-W=0.42
+W=1.26
 L=4
 nf=1
 mult=1
@@ -250,7 +250,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MOX
-W=0.42
+W=1.26
 L=4
 nf=1
 mult=1
@@ -263,13 +263,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {1:1 copy of MLY, small
-gate keeps the Y pole high} 870 300 0 0 0.2 0.2 {layer=4}
-T {1:1 copy of MLX, sinks
+T {3:1 copy of MLY, short
+for a high Y pole} 870 300 0 0 0.2 0.2 {layer=4}
+T {3:1 copy of MLX, sinks
 when SCAN rises} 1070 300 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
-T {1.1 pF holds the 5 uA
-crossover near 3.9 MHz} 1220 150 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+T {3.5 pF holds the 5 uA crossover
+near 4 MHz and keeps VLOG from
+following SCAN on an edge} 1220 150 0 0 0.2 0.2 {layer=4}
 T {feedback} 1300 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -150 0 0 {name=CFF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 T {top plate on SCAN, the feedback
