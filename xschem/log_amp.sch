@@ -108,9 +108,9 @@ spiceprefix=X
 T {diode for the bias sink,
 long for low noise} 180 -470 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -330 0 0 {name=MT
-W=12
+W=14
 L=4
-nf=6
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,8 +121,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {1:6 tail copy,
-2.6 uA at tt} 420 -470 0 0 0.2 0.2 {layer=4}
+T {1:7 tail copy,
+3.1 uA at tt} 420 -470 0 0 0.2 0.2 {layer=4}
 T {input pair} 420 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -140 0 0 {name=MIN
 W=28
@@ -173,10 +173,10 @@ C {devices/lab_pin.sym} 540 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 240 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {192 kohm, X and Y swing
-0.25 V at full switching} 300 -10 0 0 0.2 0.2 {layer=4}
+0.29 V at full switching} 300 -10 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 1 {name=MLX
-W=0.77
-L=7.3
+W=0.84
+L=6.86
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,8 +189,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 620 160 0 0 {name=MLY
-W=0.77
-L=7.3
+W=0.84
+L=6.86
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,8 +202,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {strong inversion, gm 0.3 of
-the pair's, 5.6 um2} 300 200 0 0 0.2 0.2 {layer=4}
+T {strong inversion, gm 0.31 of
+the pair's, 5.8 um2} 300 200 0 0 0.2 0.2 {layer=4}
 T {output} 820 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -330 0 1 {name=MPD
 W=4
@@ -237,7 +237,7 @@ T {1:1 mirror, pole at P
 far above crossover} 900 -470 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 0 {name=MOY
 W=1.26
-L=4
+L=3.43
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -251,7 +251,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MOX
 W=1.26
-L=4
+L=3.43
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,9 +267,9 @@ T {3:1 copy of MLY, short
 for a high Y pole} 870 300 0 0 0.2 0.2 {layer=4}
 T {3:1 copy of MLX, sinks
 when SCAN rises} 1070 300 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
-T {3.5 pF holds the 5 uA crossover
-near 4 MHz and keeps VLOG from
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=47 L=47 MF=1 spiceprefix=X}
+T {4.4 pF holds the 5 uA crossover
+near 4.3 MHz and keeps VLOG from
 following SCAN on an edge} 1220 150 0 0 0.2 0.2 {layer=4}
 T {feedback} 1300 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -150 0 0 {name=CFF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
