@@ -158,13 +158,13 @@ CM at ff_hot} 300 -200 0 0 0.2 0.2 {layer=4}
 T {loads and common-mode resistors} 180 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 280 40 0 0 {name=RX
 W=0.35
-L=211
+L=180
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 520 40 0 1 {name=RY
 W=0.35
-L=211
+L=180
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -172,8 +172,8 @@ C {devices/lab_pin.sym} 260 40 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 240 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {192 kohm, X and Y swing
-0.29 V at full switching} 300 -10 0 0 0.2 0.2 {layer=4}
+T {164 kohm, X and Y swing
+0.25 V at full switching} 300 -10 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 1 {name=MLX
 W=0.84
 L=6.86
@@ -207,7 +207,7 @@ the pair's, 5.8 um2} 300 200 0 0 0.2 0.2 {layer=4}
 T {output} 820 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -330 0 1 {name=MPD
 W=4
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,7 +221,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -330 0 0 {name=MPO
 W=4
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -233,11 +233,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {1:1 mirror, pole at P
-far above crossover} 900 -470 0 0 0.2 0.2 {layer=4}
+T {1:1 mirror, short for a
+pole at P far above crossover} 900 -470 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 0 {name=MOY
-W=1.26
-L=3.43
+W=0.84
+L=2.29
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -250,8 +250,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MOX
-W=1.26
-L=3.43
+W=0.84
+L=2.29
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,8 +267,8 @@ T {3:1 copy of MLY, short
 for a high Y pole} 870 300 0 0 0.2 0.2 {layer=4}
 T {3:1 copy of MLX, sinks
 when SCAN rises} 1070 300 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=47 L=47 MF=1 spiceprefix=X}
-T {4.4 pF holds the 5 uA crossover
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=43 L=43 MF=1 spiceprefix=X}
+T {3.7 pF holds the 5 uA crossover
 near 4.3 MHz and keeps VLOG from
 following SCAN on an edge} 1220 150 0 0 0.2 0.2 {layer=4}
 T {feedback} 1300 -360 0 0 0.3 0.3 {}
