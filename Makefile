@@ -89,7 +89,7 @@ signoff: all
 # ------------------------------------------------------------------------------
 
 SWEEP_JOBS ?= 2
-CROSSINGS  := ff_cold_low,ss_hot_high,sf_low,fs_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+CROSSINGS  := ff_cold_low,ss_hot_high,sf_low,fs_low,ff_low_hot,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 
 crossings: all
 	$(SIGNOFF) sim sweeps/crossings.toml loop logfit buffer startup --corner $(CROSSINGS) -j $(SWEEP_JOBS)

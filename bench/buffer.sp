@@ -73,5 +73,17 @@ let v2_im = imag(v2)
 let i2_re = real(i2)
 let i2_im = imag(i2)
 wrdata buffer.txt v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im
+
+* first-stage tail headroom at 20 nA and in the keep-alive slot
+alter @i.xp8.i1[dc] = 20n
+op
+let tail_vsd_v = v(vdd) - v(xbuffer.tail)
+print tail_vsd_v
+let supply = v(vdd)
+alter @v.xsel.v8[dc] = 0
+alter @v.xsel.v16[dc] = $&supply
+op
+let tail_vsd_keep_v = v(vdd) - v(xbuffer.tail)
+print tail_vsd_keep_v
 .endc
 .end

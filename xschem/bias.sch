@@ -81,18 +81,18 @@ C {devices/lab_pin.sym} -480 -620 0 0 {name=l47 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -520 -650 0 0 {name=l48 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} -480 -650 0 0 {name=l49 sig_type=std_logic lab=VDD}
 T {copy of M3 for the nfet cascode bias} -450 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=MNB1 L=1 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=MNB1 L=1 W=480 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -330 0 0 {name=l50 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -480 -270 0 0 {name=l51 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l52 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -480 -300 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {matched to M2C} -450 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MNB2 L=4 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 480, twelve times M2C, so Y2 sits below VCN less its own Vgs} -450 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MNB2 L=1 W=480 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -30 0 0 {name=l54 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} -480 30 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l56 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} -480 0 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {matched to M1, so YB sits at N1} -450 -10 0 0 0.2 0.2 {}
+T {W/L 480, so YB sits about 0.1 V below N1 and M2C keeps 0.12 V at ss_cold, 1.62 V} -450 -10 0 0 0.2 0.2 {}
 T {start-up} 600 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=M5A L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -480 0 0 {name=l58 sig_type=std_logic lab=VDD}
@@ -136,27 +136,18 @@ C {devices/lab_pin.sym} 1020 80 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 50 0 0 {name=l84 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1020 50 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {opens the pfet cascodes until the core runs} 1050 40 0 0 0.2 0.2 {}
-T {outputs} 1300 -520 0 0 0.3 0.3 {}
+T {outputs} 1300 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M8 L=4 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l86 sig_type=std_logic lab=IAMP}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l88 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {half of M1, 0.5 uA for the sense OTA} 1450 -10 0 0 0.2 0.2 {}
+T {half of M1, 0.5 uA for the sense OTA, gate filtered} 1450 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M9 L=4 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l90 sig_type=std_logic lab=IBUF}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l92 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l93 sig_type=std_logic lab=VSS}
-T {equal to M1, 1 uA for the buffer} 1750 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M10 L=4 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -430 0 0 {name=l94 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 -370 0 0 {name=l95 sig_type=std_logic lab=X10}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l96 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1420 -400 0 0 {name=l97 sig_type=std_logic lab=VDD}
-T {equal to M3, 0.9 uA PTAT for the level shift} 1450 -410 0 0 0.2 0.2 {}
+T {equal to M1, 1 uA for the buffer, gate filtered} 1750 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M10C L=1 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -330 0 0 {name=l98 sig_type=std_logic lab=X10}
 C {devices/lab_pin.sym} 1420 -270 0 0 {name=l99 sig_type=std_logic lab=ISHIFT}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l100 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l101 sig_type=std_logic lab=VDD}
@@ -222,3 +213,40 @@ C {devices/lab_pin.sym} 2120 210 0 0 {name=l139 sig_type=std_logic lab=KEEP}
 C {devices/lab_pin.sym} 2080 180 0 0 {name=l140 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 2120 180 0 0 {name=l141 sig_type=std_logic lab=VDD}
 T {} 2150 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -460 0 0 {name=M10A[1:0] L=4 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -490 0 0 {name=l300 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 -460 0 0 {name=l301 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -370 0 0 {name=M10B[1:0] L=4 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -370 0 0 {name=l302 sig_type=std_logic lab=VDD}
+T {four units of M3, two in series and two in parallel:
+M3's ratio at four times its area, against flicker.
+Gates on N2 itself: a filter here would draw its charge
+from the core and hold start-up past 19 us at ss_cold.
+The line is filtered at the sink's gate in out_buffer.} 1450 -440 0 0 0.2 0.2 {}
+N 1420 -430 1420 -400 {lab=#net1}
+N 1420 -340 1420 -330 {lab=#net2}
+N 1380 -460 1360 -460 {lab=#net3}
+N 1360 -460 1360 -370 {lab=#net3}
+N 1360 -370 1380 -370 {lab=#net3}
+C {devices/lab_pin.sym} 1360 -460 0 0 {name=l303 sig_type=std_logic lab=N2}
+C {sky130_fd_pr/res_high_po.sym} 1250 150 0 0 {name=RN1 W=0.35 L=420 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1250 120 0 0 {name=l308 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1230 150 0 0 {name=l309 sig_type=std_logic lab=VSS}
+T {0.42 Mohm, 2.5 pF and the M8, M9
+gates, outside the core's loop. Corner
+near 100 kHz: M9's current is exponential
+in its gate, so 2 % takes 6.5 time
+constants of the start-up row's 20 us} 1000 170 0 0 0.2 0.2 {}
+N 1250 180 1250 220 {lab=#net4}
+N 1250 220 1660 220 {lab=#net4}
+N 1380 0 1360 0 {lab=#net4}
+N 1360 0 1360 220 {lab=#net4}
+N 1680 0 1660 0 {lab=#net4}
+N 1660 0 1660 220 {lab=#net4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=CN1 L=20 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l311 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l312 sig_type=std_logic lab=VSS}
+N 1480 300 1480 220 {lab=#net4}
+T {MOS capacitor to VSS, low threshold,
+inverted at N1's 0.47 V} 1550 290 0 0 0.2 0.2 {}

@@ -22,6 +22,75 @@ C {devices/iopin.sym} -1380 -420 0 1 {name=p10 lab=TRIM4}
 C {devices/iopin.sym} -1380 -380 0 1 {name=p11 lab=IBUF}
 C {devices/iopin.sym} -1380 -340 0 1 {name=p12 lab=ISHIFT}
 T {Bias mirrors} -1000 -880 0 0 0.3 0.3 {}
+T {Bias filters} -1300 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -1150 -700 0 0 {name=RBUF
+W=0.35
+L=850
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -1170 -700 0 0 {name=l400 lab=VSS}
+T {0.85 Mohm with CBUF and
+the gates: corner 64 to 77 kHz} -1300 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1260 -620 0 1 {name=CBUF
+W=15
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1280 -650 0 0 {name=l401 lab=VDD}
+C {devices/lab_pin.sym} -1280 -620 0 0 {name=l402 lab=VDD}
+C {devices/lab_pin.sym} -1280 -590 0 0 {name=l403 lab=VDD}
+T {MOS capacitor to VDD, 2 pF,
+so the pfet gates follow VDD} -1300 -575 0 0 0.15 0.15 {}
+N -1020 -760 -1150 -760 {lab=IBUF}
+N -1150 -760 -1150 -730 {lab=IBUF}
+N -1150 -670 -1150 -400 {lab=ibuf_filtered}
+N -1240 -620 -1150 -620 {lab=ibuf_filtered}
+N -1150 -560 -1020 -560 {lab=ibuf_filtered}
+N -1150 -400 -1020 -400 {lab=ibuf_filtered}
+C {sky130_fd_pr/res_high_po.sym} -1150 -140 0 0 {name=RSHIFT
+W=0.35
+L=330
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -1170 -140 0 0 {name=l404 lab=VSS}
+T {0.33 Mohm with CSHIFT and
+the gates: corner 55 to 68 kHz} -1300 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1260 -70 0 1 {name=CSHIFT
+W=40
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1280 -100 0 0 {name=l405 lab=VSS}
+C {devices/lab_pin.sym} -1280 -70 0 0 {name=l406 lab=VSS}
+C {devices/lab_pin.sym} -1280 -40 0 0 {name=l407 lab=VSS}
+T {MOS capacitor to VSS, 5 pF,
+low threshold, so it is inverted
+at the 0.47 V of the sink's gate} -1300 -25 0 0 0.15 0.15 {}
+N -1020 -200 -1150 -200 {lab=ISHIFT}
+N -1150 -200 -1150 -170 {lab=ISHIFT}
+N -1150 -110 -1150 -40 {lab=shift_filtered}
+N -1240 -70 -1150 -70 {lab=shift_filtered}
+N -1150 -40 -1020 -40 {lab=shift_filtered}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -760 0 0 {name=MBIAS
 W=8
 L=1
@@ -59,9 +128,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -980 -590 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} -980 -530 0 1 {name=l30 lab=tail}
-C {devices/lab_pin.sym} -1020 -560 0 0 {name=l31 lab=IBUF}
 C {devices/lab_pin.sym} -980 -560 0 1 {name=l32 lab=VDD}
-T {Three units, 3 uA tail.} -890 -580 0 0 0.15 0.15 {}
+T {Three units, 3 uA tail, gate on the filtered line.} -890 -580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -400 0 0 {name=MLOAD[11:0]
 W=8
 L=1
@@ -78,10 +146,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -980 -430 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} -980 -370 0 1 {name=l36 lab=VOUT}
-C {devices/lab_pin.sym} -1020 -400 0 0 {name=l37 lab=IBUF}
 C {devices/lab_pin.sym} -980 -400 0 1 {name=l38 lab=VDD}
 T {Twelve units, 12 uA second stage.
-4 uA of it leaves through the string.} -890 -420 0 0 0.15 0.15 {}
+4 uA of it leaves through the string.
+Gate on the filtered line.} -890 -420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -200 0 0 {name=MSHIFT
 W=40
 L=4
@@ -118,56 +186,15 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -980 -70 0 1 {name=l47 lab=sink}
 C {devices/lab_pin.sym} -980 -10 0 1 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} -1020 -40 0 0 {name=l49 lab=ISHIFT}
 C {devices/lab_pin.sym} -980 -40 0 1 {name=l50 lab=VSS}
-T {Four units, 4 uA shift sink.
+T {Four units, 4 uA shift sink, gate filtered.
 Weak inversion, so it saturates
 near 0.1 V with VLOG at 0.19 V.
 L 4 um for output resistance,
 because the drain follows VLOG.} -890 -60 0 0 0.15 0.15 {}
 T {First stage} -500 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -760 0 0 {name=MINP
-W=40
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -480 -790 0 1 {name=l54 lab=tail}
-C {devices/lab_pin.sym} -480 -730 0 1 {name=l55 lab=stage1}
-C {devices/lab_pin.sym} -520 -760 0 0 {name=l56 lab=VIN}
-C {devices/lab_pin.sym} -480 -760 0 1 {name=l57 lab=tail}
-T {W/L 80 for a low Vsg (0.87 V at tt),
-which sets the tail headroom.
-Well on the tail for the same reason.} -390 -780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -600 0 0 {name=MINM
-W=40
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -480 -630 0 1 {name=l60 lab=tail}
-C {devices/lab_pin.sym} -480 -570 0 1 {name=l61 lab=mirror}
-C {devices/lab_pin.sym} -520 -600 0 0 {name=l62 lab=VFB}
-C {devices/lab_pin.sym} -480 -600 0 1 {name=l63 lab=tail}
-T {Matched to MINP.} -390 -620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -440 0 0 {name=MMIRD
-W=7.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -760 0 0 {name=MINP
+W=20
 L=1
 nf=1
 mult=1
@@ -177,17 +204,61 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 -790 0 1 {name=l54 lab=tail}
+C {devices/lab_pin.sym} -480 -730 0 1 {name=l55 lab=stage1}
+C {devices/lab_pin.sym} -520 -760 0 0 {name=l56 lab=VIN}
+C {devices/lab_pin.sym} -480 -760 0 1 {name=l57 lab=VDD}
+T {Low threshold, W/L 20: 0.26 V on the tail
+with VLOG at 1.03 V (ff, 1.62 V, 85 C).
+Well on VDD, so body effect lifts Vsg at low
+VLOG and the drain stays 0.2 V above the
+strong-inversion mirror (ss, -20 C, 5 uA).} -390 -780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -600 0 0 {name=MINM
+W=20
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 -630 0 1 {name=l60 lab=tail}
+C {devices/lab_pin.sym} -480 -570 0 1 {name=l61 lab=mirror}
+C {devices/lab_pin.sym} -520 -600 0 0 {name=l62 lab=VFB}
+C {devices/lab_pin.sym} -480 -600 0 1 {name=l63 lab=VDD}
+T {Matched to MINP, same well.} -390 -620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -440 0 0 {name=MMIRD
+W=1.2
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -480 -470 0 1 {name=l66 lab=mirror}
 C {devices/lab_pin.sym} -480 -410 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} -520 -440 0 0 {name=l68 lab=mirror}
 C {devices/lab_pin.sym} -480 -440 0 1 {name=l69 lab=VSS}
-T {Mirror diode.} -390 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=MMIRO
-W=7.5
-L=1
+T {Mirror diode, 14 um2, strong inversion:
+gm near a third of the pair's. Low
+threshold keeps it under the pair's drain.} -390 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -300 0 0 {name=MMIRO
+W=1.2
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,15 +267,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -480 -330 0 1 {name=l72 lab=stage1}
 C {devices/lab_pin.sym} -480 -270 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l74 lab=mirror}
 C {devices/lab_pin.sym} -480 -300 0 1 {name=l75 lab=VSS}
-T {Mirror output. Same current density
-as MSECOND, so no systematic offset.} -390 -320 0 0 0.15 0.15 {}
+T {Mirror output, matched to MMIRD.
+Pole near 3x the buffer's crossover.} -390 -320 0 0 0.15 0.15 {}
 T {Second stage and compensation} -500 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -60 0 0 {name=MSECOND
 W=40
