@@ -141,7 +141,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M8 L=4 W=20 nf=1 mult=1 ad="expr
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l86 sig_type=std_logic lab=IAMP}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {half of M1, 0.5 uA for the sense OTA, gate filtered} 1450 -10 0 0 0.2 0.2 {}
+T {half of M1, 0.5 uA for the
+sense OTA, gate filtered} 1450 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M9 L=4 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l90 sig_type=std_logic lab=IBUF}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l91 sig_type=std_logic lab=VSS}
@@ -222,7 +223,7 @@ T {four units of M3, two in series and two in parallel:
 M3's ratio at four times its area, against flicker.
 Gates on N2 itself: a filter here would draw its charge
 from the core and hold start-up past 19 us at ss_cold.
-The line is filtered at the sink's gate in out_buffer.} 1450 -440 0 0 0.2 0.2 {}
+The line is filtered at the sink's gate in out_buffer.} 1560 -480 0 0 0.2 0.2 {}
 N 1420 -430 1420 -400 {lab=#net1}
 N 1420 -340 1420 -330 {lab=#net2}
 N 1380 -460 1360 -460 {lab=#net3}
@@ -249,4 +250,4 @@ C {devices/lab_pin.sym} 1520 300 0 0 {name=l311 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l312 sig_type=std_logic lab=VSS}
 N 1480 300 1480 220 {lab=#net4}
 T {MOS capacitor to VSS, low threshold,
-inverted at N1's 0.47 V} 1550 290 0 0 0.2 0.2 {}
+inverted at N1's 0.47 V} 1550 345 0 0 0.2 0.2 {}

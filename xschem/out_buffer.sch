@@ -31,7 +31,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -1170 -700 0 0 {name=l400 lab=VSS}
 T {0.85 Mohm with CBUF and
-the gates: corner 64 to 77 kHz} -1300 -720 0 0 0.15 0.15 {}
+the gates: corner 64 to 77 kHz} -1300 -820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1260 -620 0 1 {name=CBUF
 W=15
 L=20
@@ -65,7 +65,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -1170 -140 0 0 {name=l404 lab=VSS}
 T {0.33 Mohm with CSHIFT and
-the gates: corner 55 to 68 kHz} -1300 -160 0 0 0.15 0.15 {}
+the gates: corner 55 to 68 kHz} -1300 -260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1260 -70 0 1 {name=CSHIFT
 W=40
 L=20
@@ -254,8 +254,9 @@ C {devices/lab_pin.sym} -480 -410 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} -520 -440 0 0 {name=l68 lab=mirror}
 C {devices/lab_pin.sym} -480 -440 0 1 {name=l69 lab=VSS}
 T {Mirror diode, 14 um2, strong inversion:
-gm near a third of the pair's. Low
-threshold keeps it under the pair's drain.} -390 -460 0 0 0.15 0.15 {}
+gm a third of the pair's at tt, pole near
+3x the buffer's crossover. Low threshold
+keeps it under the pair's drain.} -390 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -300 0 0 {name=MMIRO
 W=1.2
 L=12
@@ -274,8 +275,8 @@ C {devices/lab_pin.sym} -480 -330 0 1 {name=l72 lab=stage1}
 C {devices/lab_pin.sym} -480 -270 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l74 lab=mirror}
 C {devices/lab_pin.sym} -480 -300 0 1 {name=l75 lab=VSS}
-T {Mirror output, matched to MMIRD.
-Pole near 3x the buffer's crossover.} -390 -320 0 0 0.15 0.15 {}
+T {Mirror output,
+matched to MMIRD.} -390 -320 0 0 0.15 0.15 {}
 T {Second stage and compensation} -500 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -60 0 0 {name=MSECOND
 W=40
@@ -295,9 +296,8 @@ C {devices/lab_pin.sym} -480 -90 0 1 {name=l79 lab=VOUT}
 C {devices/lab_pin.sym} -480 -30 0 1 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} -520 -60 0 0 {name=l81 lab=stage1}
 C {devices/lab_pin.sym} -480 -60 0 1 {name=l82 lab=VSS}
-T {8 uA at the mirror current density.
-Weak inversion for gm2 near
-six times gm1.} -390 -80 0 0 0.15 0.15 {}
+T {8 uA. Weak inversion for
+gm2 near seven times gm1.} -390 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} -500 100 0 0 {name=RZERO[13:0]
 W=1.41
 L=10.35
