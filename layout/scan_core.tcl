@@ -4,7 +4,7 @@
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
-# Device sizes (W um, L um, fingers)
+# Device sizes (W um of a finger, L um, fingers)
 # ------------------------------------------------------------------------------
 
 array set size {
@@ -17,17 +17,23 @@ array set size {
     drive_n    {0.42 0.15 1}
     nand_p     {0.84 0.15 1}
     nand_n     {0.84 0.15 1}
-    bias       {4    1    1}
-    pair       {10   0.35 1}
-    mirror     {0.5  0.5  1}
+    bias       {2    4    1}
+    tail       {2    4    5}
+    pair       {7    1.5  4}
+    load       {0.7  8    1}
+    copy       {0.7  8    1}
+    mirror     {4    1    1}
     feedback   {7    0.35 50}
 }
 
-# input pair fingers per side, and the two MIM capacitors (W L um)
-set pair_fingers 4
+# common-mode resistors (W um, L um, snake segments) and the two MIM
+# capacitors (W L um)
+array set resistor {
+    common_mode  {0.35 244 12}
+}
 array set capacitor {
-    feedforward  {4 4}
-    compensation {5 5}
+    feedforward  {4  4}
+    compensation {15 15}
 }
 
 set output_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
@@ -108,14 +114,18 @@ proc device {name type w l nf x y} {
     return [list [expr {[lindex $ring 2] / 200.0}] [expr {[lindex $ring 3] / 200.0}]]
 }
 
-# Half sizes of a device's ring, from a copy that is drawn and removed
-proc ring_half {type w l nf} {
+# Half sizes of a generated cell's ring, from a copy that is drawn and removed
+proc cell_half {type args} {
     box values 0 0 0 0
-    magic::gencell sky130::$type probe w $w l $l nf $nf guard 1
+    magic::gencell sky130::$type probe {*}$args
     set ring [cellname property [instance list celldef probe] FIXED_BBOX]
     select cell probe
     delete
     return [list [expr {[lindex $ring 2] / 200.0}] [expr {[lindex $ring 3] / 200.0}]]
+}
+
+proc ring_half {type w l nf} {
+    return [cell_half $type w $w l $l nf $nf guard 1]
 }
 
 # ------------------------------------------------------------------------------
@@ -125,9 +135,12 @@ proc ring_half {type w l nf} {
 # A column stacks devices with their rings 0.27 um apart, joined in local
 # interconnect, so each group of rings is one body net. Every source, drain
 # and gate leaves sideways on metal 1 to a vertical metal 2 track of its net.
-# A group is {well body_net body_side {device ...}} and a device is
-# {name kind left right gate gate_side}. A left of "bridge" ties the left
-# diffusion to the right one, for the shorted dummies.
+# A group is {well body_net body_side {device ...}}, with a well of "" for
+# nfet_01v8, nwell for pfet_01v8 or lvt for pfet_01v8_lvt, and a device is
+# {name kind left right gate gate_side ?below?}, drawn as one finger of its
+# kind. A left of "bridge" ties the left diffusion to the right one, for the
+# shorted dummies. The gate leaves from the upper contact, or from the lower
+# one when the device is marked below.
 #
 # The generator puts the upper gate pad 0.16 to 0.39 um (nfet) or 0.205 to
 # 0.435 um (pfet) above the channel, so gate stubs keep to 0.21 to 0.39 um.
@@ -138,11 +151,12 @@ set group_gap    2.0
 
 proc track_x {column net side} {
     global tracks track_pitch track_offset
+    set offset [expr {[info exists tracks($column,offset)] ? $tracks($column,offset) : $track_offset}]
     set index 0
     foreach names $tracks($column,$side) {
         if {$net in $names} {
             set sign [expr {$side eq "left" ? -1 : 1}]
-            return [expr {$tracks($column,x) + $sign * ($track_offset + $index * $track_pitch)}]
+            return [expr {$tracks($column,x) + $sign * ($offset + $index * $track_pitch)}]
         }
         incr index
     }
@@ -168,15 +182,19 @@ proc branch {column net side x y {height 0.23}} {
     via1 $end $y
 }
 
-# The unused lower gate contact is too small on metal 1 alone, so it gets
-# a wider pad
-proc bottom_pad {x half y} {
+# The unused gate contact is too small on metal 1 alone, so it gets a
+# wider pad
+proc idle_pad {x half y} {
     set half [expr {max($half, 0.25)}]
-    rect metal1 [expr {$x - $half}] [expr {$y - 0.39}] [expr {$x + $half}] [expr {$y - 0.21}]
+    rect metal1 [expr {$x - $half}] [expr {$y - 0.09}] [expr {$x + $half}] [expr {$y + 0.09}]
 }
 
 proc device_type {well} {
-    return [expr {$well eq "" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    switch -- $well {
+        ""      { return sky130_fd_pr__nfet_01v8 }
+        lvt     { return sky130_fd_pr__pfet_01v8_lvt }
+        default { return sky130_fd_pr__pfet_01v8 }
+    }
 }
 
 proc column_height {groups} {
@@ -186,8 +204,8 @@ proc column_height {groups} {
         lassign $group well - - devices
         set height [expr {$height + $group_gap - 0.44}]
         foreach entry $devices {
-            lassign $size([lindex $entry 1]) w l nf
-            lassign [ring_half [device_type $well] $w $l $nf] hx hy
+            lassign $size([lindex $entry 1]) w l
+            lassign [ring_half [device_type $well] $w $l 1] hx hy
             set height [expr {$height + 2 * $hy + 0.44}]
         }
     }
@@ -195,7 +213,7 @@ proc column_height {groups} {
 }
 
 proc column {column top groups} {
-    global size tracks group_gap
+    global size tracks group_gap gate_at
     set x $tracks($column,x)
     set y $top
     foreach group $groups {
@@ -205,15 +223,15 @@ proc column {column top groups} {
         set first 1
         set widest 0
         foreach entry $devices {
-            lassign $entry name kind left right gate gate_side
-            lassign $size($kind) w l nf
-            lassign [ring_half $type $w $l $nf] hx hy
+            lassign $entry name kind left right gate gate_side gate_end
+            lassign $size($kind) w l
+            lassign [ring_half $type $w $l 1] hx hy
             if {!$first} {
                 set y [expr {$y - 0.44}]
                 rect locali [expr {$x - 0.3}] [expr {$y + 0.525}] [expr {$x + 0.3}] [expr {$y - 0.085}]
             }
             set centre [expr {$y - $hy}]
-            device $name $type $w $l $nf $x $centre
+            device $name $type $w $l 1 $x $centre
             set widest [expr {max($widest, $hx)}]
             if {$first} {
                 mcon $x $y
@@ -227,8 +245,11 @@ proc column {column top groups} {
                 branch $column $left left [expr {$x - $strip}] $centre
             }
             branch $column $right right [expr {$x + $strip}] $centre
-            branch $column $gate $gate_side $x [expr {$centre + $w / 2.0 + 0.3}] 0.18
-            bottom_pad $x [expr {$l / 2.0 + 0.13}] [expr {$centre - $w / 2.0}]
+            set contacts [list [expr {$centre + $w / 2.0 + 0.3}] [expr {$centre - $w / 2.0 - 0.3}]]
+            if {$gate_end eq "below"} { set contacts [lreverse $contacts] }
+            lassign $contacts gate_at($name) idle
+            branch $column $gate $gate_side $x $gate_at($name) 0.18
+            idle_pad $x [expr {$l / 2.0 + 0.13}] $idle
 
             set y [expr {$centre - $hy}]
             set first 0
@@ -268,6 +289,7 @@ set slice_pitch 12.6
 set scan_y      1.5
 set rail_gap    2.5
 set rail_width  1.0
+set scan_width  0.5
 
 set slice_groups {
     {"" VSS right {
@@ -295,6 +317,116 @@ set slice_groups {
 }
 
 # ------------------------------------------------------------------------------
+# Sense amplifier groups
+# ------------------------------------------------------------------------------
+
+# Matched sides alternate in pairs, A B B A A B B A, so that both share one
+# centroid. The input pair is spread over four such columns, the inner two
+# mirrored, and every matched run has a shorted dummy at both ends. Pair
+# gates leave towards the middle of their column, where SCAN crosses.
+proc centred {count a b} {
+    set order {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend order {*}[expr {$index % 2 ? [list $b $a] : [list $a $b]}]
+    }
+    return $order
+}
+
+array set fingers {}
+proc finger {name kind left right gate side} {
+    global fingers
+    incr fingers($name)
+    return [list $name$fingers($name) $kind $left $right $gate $side]
+}
+
+set pair_count [lindex $size(pair) 2]
+set load_count [lindex $size(load) 2]
+set tail_count [lindex $size(tail) 2]
+if {$pair_count % 4} { error "the pair needs a multiple of four fingers a side" }
+
+set pair_columns {pair1 pair2 pair3 pair4}
+foreach column $pair_columns {
+    set order [centred [expr {$pair_count / 4}] MIN MIP]
+    if {$column in {pair2 pair3}} { set order [lreverse $order] }
+    set devices [list [finger DP pair bridge VDD VDD right]]
+    foreach side $order index [lsearch -all $order *] {
+        set end [expr {$index < [llength $order] / 2 ? "below" : "above"}]
+        if {$side eq "MIN"} {
+            lappend devices [concat [finger MIN pair X TAIL VREF left] $end]
+        } else {
+            lappend devices [concat [finger MIP pair Y TAIL SCAN right] $end]
+        }
+    }
+    lappend devices [finger DP pair bridge VDD VDD right]
+    set amp_groups($column) [list [list lvt VDD right $devices]]
+}
+
+# The loads sit in the middle of their copies, X side left of Y side
+set devices [list [finger DL load bridge VSS VSS right]]
+for {set index 0} {$index < $load_count} {incr index} {
+    lappend devices [finger MOX copy OTAOUT VSS X left]
+}
+foreach side [centred $load_count MLX MLY] {
+    lappend devices [finger $side load [expr {$side eq "MLX" ? "X" : "Y"}] VSS CM right]
+}
+for {set index 0} {$index < $load_count} {incr index} {
+    lappend devices [finger MOY copy P VSS Y left]
+}
+lappend devices [finger DL load bridge VSS VSS right]
+set amp_groups(sink) [list {nwell VDD right {
+    {MPD mirror P      VDD P left}
+    {MPO mirror OTAOUT VDD P left}
+}} [list "" VSS right $devices]]
+
+# the bias diode sits in the middle of the tail fingers
+set devices {}
+for {set index 0} {$index < $tail_count} {incr index} {
+    if {$index == $tail_count / 2} { lappend devices {MB bias VDD IAMP IAMP right} }
+    lappend devices [finger MT tail VDD TAIL IAMP right]
+}
+set amp_groups(source) [list [list nwell VDD left $devices]]
+
+set amp_columns [concat $pair_columns sink source]
+foreach column $pair_columns {
+    set tracks($column,left)  {X Y VREF}
+    set tracks($column,right) {VDD TAIL SCAN}
+}
+set tracks(sink,left)    {X Y P OTAOUT}
+set tracks(sink,right)   {VSS CM VDD}
+set tracks(source,left)  {VDD}
+set tracks(source,right) {IAMP TAIL}
+
+# Nets shared between columns cross on metal 3 in a band below them
+set crossings     {TAIL VREF X Y CM}
+set cross_pitch   0.8
+set amp_top       [expr {$scan_y - 1.5}]
+set amp_bottom    $amp_top
+foreach column $amp_columns {
+    set amp_bottom [expr {min($amp_bottom, $amp_top - [column_height $amp_groups($column)])}]
+}
+
+# The feed-forward capacitor keeps 2 um below the SCAN bus, the feedback
+# device sits under it and the common-mode resistors under that.
+set feedback_type sky130_fd_pr__pfet_01v8_lvt
+lassign $size(feedback) w l nf
+lassign [ring_half $feedback_type $w $l $nf] feedback_hx feedback_hy
+lassign $capacitor(feedforward) cw cl
+set feedforward_y [expr {$scan_y - $scan_width / 2.0 - 2.0 - $cl / 2.0}]
+set feedback_y    [expr {$feedforward_y - $cl / 2.0 - 2.2 - $feedback_hy}]
+set guard_y       [expr {$feedback_hy + 0.95}]
+
+# Magic extracts a snake (segments) (l + 0.13) - 4.29 um long, so each
+# segment is drawn to make up the schematic length
+lassign $resistor(common_mode) rw rl segments
+set rl [expr {($rl + 4.29) / $segments - 0.13}]
+set resistor_type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rw]]
+lassign [cell_half $resistor_type w $rw l $rl nx $segments snake 1 guard 1] resistor_hx resistor_hy
+set resistor_y  [expr {$feedback_y - $guard_y - 1.2 - $resistor_hy}]
+set band_top    [expr {min($amp_bottom - 1.0, $resistor_y - $resistor_hy - 1.0,
+                           2.0 - [column_height $slice_groups] - $rail_gap + ([llength $crossings] - 1) * $cross_pitch)}]
+set band_bottom [expr {$band_top - ([llength $crossings] - 1) * $cross_pitch}]
+
+# ------------------------------------------------------------------------------
 # Steering slice
 # ------------------------------------------------------------------------------
 
@@ -304,7 +436,7 @@ set tracks(slice,left)  {PIX GS GR SELB SELD SEL NORP VSS}
 set tracks(slice,right) {VDD VSS NOR NANDN {SCAN REFLINE}}
 
 set slice_bottom [column slice 0 $slice_groups]
-set vdd_y     [expr {$slice_bottom - $rail_gap}]
+set vdd_y     [expr {min($slice_bottom - $rail_gap, $band_bottom - 2.0)}]
 set refline_y [expr {$vdd_y - 1.6}]
 set vss_y     [expr {$refline_y - 1.6}]
 set pin_y     [expr {$vss_y - 2.0}]
@@ -344,83 +476,15 @@ for {set position 0} {$position < 17} {incr position} {
 set array_right [expr {16 * $slice_pitch + [track_x slice SCAN right] + 0.4}]
 
 # ------------------------------------------------------------------------------
-# Log amplifier columns
-# ------------------------------------------------------------------------------
-
-# The input pair is split over two columns, each A B B A (A on VREF, B on
-# SCAN) with a shorted dummy at its outer end, so both halves share one
-# centroid. The mirror is interdigitated. Nets shared by the columns cross
-# on metal 3 above them.
-if {$pair_fingers % 4} { error "the pair needs a multiple of four fingers a side" }
-array set count {A 0 B 0}
-proc pair_half {} {
-    global pair_fingers count
-    set half {}
-    for {set index 0} {$index < $pair_fingers / 2} {incr index} {
-        foreach side [expr {$index % 2 ? {B A} : {A B}}] {
-            incr count($side)
-            if {$side eq "A"} {
-                lappend half [list MIN$count(A) pair DIODE TAIL VREF left]
-            } else {
-                lappend half [list MIP$count(B) pair OTAOUT TAIL SCAN right]
-            }
-        }
-    }
-    return $half
-}
-set first_half  [linsert [pair_half] 0 {MD1 pair bridge TAIL TAIL right}]
-set second_half [concat [pair_half] [list {MD2 pair bridge TAIL TAIL right}]]
-
-set amp_groups(amp1) [list \
-    {nwell VDD left {
-        {MB bias VDD IAMP IAMP right}
-        {MT bias VDD TAIL IAMP right}
-    }} \
-    [list nwell TAIL right $first_half]]
-set amp_groups(amp2) [list \
-    [list nwell TAIL right $second_half] \
-    {"" VSS right {
-        {MLD1 mirror DIODE  VSS DIODE left}
-        {MLO1 mirror OTAOUT VSS DIODE left}
-        {MLD2 mirror DIODE  VSS DIODE left}
-        {MLO2 mirror OTAOUT VSS DIODE left}
-    }}]
-
-set amp_x [expr {$array_right + 5.0}]
-set tracks(amp1,x)     $amp_x
-set tracks(amp1,left)  {VDD DIODE OTAOUT VREF}
-set tracks(amp1,right) {TAIL IAMP SCAN}
-set tracks(amp2,x)     [expr {$amp_x + 8.6}]
-set tracks(amp2,left)  {DIODE OTAOUT VREF}
-set tracks(amp2,right) {TAIL VSS SCAN}
-
-set amp_top $scan_y
-foreach column {amp1 amp2} {
-    set amp_top [expr {max($amp_top, $vdd_y + $rail_gap + [column_height $amp_groups($column)])}]
-}
-foreach column {amp1 amp2} {
-    column $column $amp_top $amp_groups($column)
-}
-
-set crossing [expr {$amp_top + 1.0}]
-foreach {net from to} {TAIL right right DIODE left left OTAOUT left left VREF left left} {
-    set start [reach amp1 $net $from $crossing]
-    set end   [reach amp2 $net $to $crossing]
-    rect metal3 $start [expr {$crossing - 0.25}] $end [expr {$crossing + 0.25}]
-    via2 $start $crossing
-    via2 $end $crossing
-    set crossing [expr {$crossing + 0.8}]
-}
-
-# ------------------------------------------------------------------------------
 # Feedback device and feed-forward capacitor
 # ------------------------------------------------------------------------------
 
 # The feedback device sits in its own n-well, whose tap ring is on SCAN.
 lassign $size(feedback) w l nf
-set feedback_x [expr {[track_x amp2 SCAN right] + 2.2 + [lindex [ring_half sky130_fd_pr__pfet_01v8_lvt $w $l $nf] 0] + 0.3}]
-set feedback_y -20.0
-lassign [device MFB sky130_fd_pr__pfet_01v8_lvt $w $l $nf $feedback_x $feedback_y] hx hy
+lassign $capacitor(feedforward) cw cl
+set scan_x     [expr {$array_right + 1.5}]
+set feedback_x [expr {$scan_x + 2.2 + $feedback_hx + 0.3}]
+lassign [device MFB $feedback_type $w $l $nf $feedback_x $feedback_y] hx hy
 set pitch [expr {$l + 0.29}]
 set first_strip [expr {$feedback_x - $nf * $pitch / 2.0}]
 set source_y [expr {$feedback_y + 1.5}]
@@ -429,12 +493,11 @@ for {set strip 0} {$strip <= $nf} {incr strip} {
     set x [expr {$first_strip + $strip * $pitch}]
     via1 $x [expr {$strip % 2 == 0 ? $source_y : $drain_y}]
 }
-set scan_x [track_x amp2 SCAN right]
 set well_x [expr {$feedback_x - $hx}]
 set vss_x  [expr {$feedback_x + $hx + 2.0}]
 rect metal2 $scan_x [expr {$source_y - 0.16}] [expr {$first_strip + $nf * $pitch}] [expr {$source_y + 0.16}]
 rect metal2 $first_strip [expr {$drain_y - 0.16}] $vss_x [expr {$drain_y + 0.16}]
-reach amp2 SCAN right $source_y
+rect metal2 [expr {$scan_x - 0.16}] [expr {$source_y - 0.16}] [expr {$scan_x + 0.16}] $scan_y
 mcon $well_x $source_y
 via1 $well_x $source_y
 rect metal2 [expr {$vss_x - 0.16}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.16}] [expr {$drain_y + 0.16}]
@@ -442,7 +505,6 @@ via2 $vss_x $vss_y
 
 # substrate guard ring on VSS, 0.6 um outside the well
 set guard_x [expr {$hx + 0.95}]
-set guard_y [expr {$hy + 0.95}]
 tap_ring $feedback_x $feedback_y $guard_x $guard_y
 mcon [expr {$feedback_x + $guard_x}] $drain_y
 via1 [expr {$feedback_x + $guard_x}] $drain_y
@@ -456,20 +518,16 @@ via1 $gate_end $gate_y
 via2 $gate_end $gate_y
 via3 $gate_end $gate_y
 
-lassign $capacitor(feedforward) cw cl
-set cap_x [expr {$feedback_x - 2.0}]
-set cap_y [expr {$feedback_y + $hy + 2.0 + $cl / 2.0 + 0.2}]
+set cap_x [expr {$scan_x + $cw / 2.0 + 3.0}]
+set cap_y $feedforward_y
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CFF w $cw l $cl
 place CFF $cap_x $cap_y
 
-# top plate on SCAN, taken out past the bottom plate to the SCAN track
-set plate_x [expr {$cap_x - $cw / 2.0 - 3.0}]
-rect metal4 [expr {$cap_x - 1.0}] [expr {$cap_y - 0.2}] $plate_x [expr {$cap_y + 0.2}]
-via3 $plate_x $cap_y
-via2 $plate_x $cap_y
-rect metal2 $scan_x [expr {$cap_y - 0.2}] $plate_x [expr {$cap_y + 0.2}]
-reach amp2 SCAN right $cap_y
+# top plate on SCAN, taken out past the bottom plate onto the SCAN track
+rect metal4 [expr {$cap_x - 1.0}] [expr {$cap_y - 0.2}] $scan_x [expr {$cap_y + 0.2}]
+via3 $scan_x $cap_y
+via2 $scan_x $cap_y
 
 # bottom plate on VLOG, down to the gate bar
 set strip_x [expr {$cap_x + $cw / 2.0 + 0.67}]
@@ -478,48 +536,157 @@ rect metal4 [expr {$gate_end - 0.2}] $gate_y [expr {$gate_end + 0.2}] [expr {$ca
 label_on VLOG metal4 [expr {$gate_end - 0.2}] [expr {$gate_y + 1.0}] [expr {$gate_end + 0.2}] [expr {$gate_y + 1.4}]
 
 # ------------------------------------------------------------------------------
-# Compensation capacitor, below the VSS rail
+# Sense amplifier columns
 # ------------------------------------------------------------------------------
 
-# The bottom plate keeps 1.5 um from the rail, as MIM plates must from
-# unrelated metal 3, and reaches it through its own metal 4 strip.
+# Tracks clear the widest source and drain strip of a column, and columns
+# keep 1.5 um between their outer tracks.
+set left_edge [expr {$vss_x + 1.5}]
+foreach column $amp_columns {
+    set widest 0
+    foreach group $amp_groups($column) {
+        foreach entry [lindex $group 3] {
+            set widest [expr {max($widest, [lindex $size([lindex $entry 1]) 1])}]
+        }
+    }
+    set tracks($column,offset) [expr {max(1.5, $widest / 2.0 + 0.9)}]
+    set reach_left  [expr {$tracks($column,offset) + ([llength $tracks($column,left)] - 1) * $track_pitch + 0.16}]
+    set reach_right [expr {$tracks($column,offset) + ([llength $tracks($column,right)] - 1) * $track_pitch + 0.16}]
+    set tracks($column,x) [expr {$left_edge + $reach_left}]
+    set left_edge [expr {$tracks($column,x) + $reach_right + 1.5}]
+    column $column $amp_top $amp_groups($column)
+}
+
+# SCAN reaches the pair from the source bar of the feedback device, on
+# metal 4 across the columns midway between the two rows of its gates
+set link_x [expr {$vss_x + 0.75}]
+set heights {}
+foreach name [array names gate_at MIP*] { lappend heights $gate_at($name) }
+set link_y [expr {([tcl::mathfunc::min {*}$heights] + [tcl::mathfunc::max {*}$heights]) / 2.0}]
+rect metal2 [expr {$first_strip + $nf * $pitch}] [expr {$source_y - 0.16}] $link_x [expr {$source_y + 0.16}]
+rect metal2 [expr {$link_x - 0.16}] $link_y [expr {$link_x + 0.16}] [expr {$source_y + 0.16}]
+rect metal4 $link_x [expr {$link_y - 0.15}] [track_x pair4 SCAN right] [expr {$link_y + 0.15}]
+via2 $link_x $link_y
+via3 $link_x $link_y
+foreach column $pair_columns {
+    via2 [reach $column SCAN right $link_y] $link_y
+    via3 [track_x $column SCAN right] $link_y
+}
+
+# ------------------------------------------------------------------------------
+# Common-mode resistors, below the feedback device
+# ------------------------------------------------------------------------------
+
+# RX runs from X to CM and RY from CM to Y, both snakes with their ends at
+# the bottom, in rings on VSS. Their ends and ring taps drop on metal 2.
+set segment_pitch [expr {$rw + 0.48}]
+set end_dx [expr {($segments - 1) / 2.0 * $segment_pitch}]
+set end_y  [expr {$resistor_y - $rl / 2.0 + 1.08}]
+set resistor_x [expr {$scan_x + $resistor_hx + 1.0}]
+array set ends {}
+foreach {name left right} {RX X CM RY CM Y} {
+    box values 0 0 0 0
+    magic::gencell sky130::$resistor_type $name w $rw l $rl nx $segments snake 1 guard 1
+    place $name $resistor_x $resistor_y
+    foreach net [list $left $right] x [list [expr {$resistor_x - $end_dx}] [expr {$resistor_x + $end_dx}]] {
+        mcon $x $end_y
+        via1 $x $end_y
+        lappend ends($net) $x
+    }
+    set ring_y [expr {$resistor_y - $resistor_hy}]
+    mcon $resistor_x $ring_y
+    via1 $resistor_x $ring_y
+    rect metal2 [expr {$resistor_x - 0.16}] [expr {$vss_y - 0.2}] [expr {$resistor_x + 0.16}] $ring_y
+    via2 $resistor_x $vss_y
+    set resistor_x [expr {$resistor_x + 2 * $resistor_hx + 0.6}]
+}
+if {$resistor_x - $resistor_hx > $vss_x - 1.0} { error "the resistors do not fit below the feedback device" }
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+foreach net {TAIL VREF X Y} {
+    set points($net) {}
+    foreach column $pair_columns {
+        lappend points($net) $column [expr {$net eq "TAIL" ? "right" : "left"}]
+    }
+}
+lappend points(TAIL) source right
+lappend points(X) sink left
+lappend points(Y) sink left
+set points(CM)     {sink right}
+
+set y $band_top
+foreach net $crossings {
+    set xs {}
+    foreach {column side} $points($net) {
+        lappend xs [reach $column $net $side $y]
+    }
+    if {[info exists ends($net)]} {
+        foreach x $ends($net) {
+            rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $end_y
+            lappend xs $x
+        }
+    }
+    set xs [lsort -real $xs]
+    rect metal3 [lindex $xs 0] [expr {$y - 0.25}] [lindex $xs end] [expr {$y + 0.25}]
+    foreach x $xs { via2 $x $y }
+    set y [expr {$y - $cross_pitch}]
+}
+
+# ------------------------------------------------------------------------------
+# Compensation capacitor, below the tail
+# ------------------------------------------------------------------------------
+
+# The plates keep 1.5 um from unrelated metal 3, as MIM plates must, and the
+# bottom plate reaches the VSS rail through its own metal 4 strip.
 lassign $capacitor(compensation) cw cl
-set otaout_x [track_x amp1 OTAOUT left]
-set cap_x [expr {$amp_x + 1.5}]
-set cap_y [expr {$vss_y - $rail_width / 2.0 - 1.5 - $cl / 2.0 - 0.2}]
+set otaout_x [track_x sink OTAOUT left]
+set cap_x [expr {[track_x source TAIL right] + 0.16 - $cw / 2.0}]
+set cap_y [expr {$band_top + 2.5 + $cl / 2.0}]
+if {$cap_y + $cl / 2.0 > $amp_top - [column_height $amp_groups(source)] - 1.0} {
+    error "the compensation capacitor does not fit below the tail"
+}
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC w $cw l $cl
-place CC $cap_x $cap_y
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w $cw l $cl
+place XCC $cap_x $cap_y
 rect metal4 [expr {$cap_x - 1.0}] [expr {$cap_y - 0.2}] $otaout_x [expr {$cap_y + 0.2}]
+reach sink OTAOUT left $cap_y
 via3 $otaout_x $cap_y
 via2 $otaout_x $cap_y
 set strip_x [expr {$cap_x + $cw / 2.0 + 0.67}]
-rect metal4 [expr {$strip_x - 0.2}] $cap_y [expr {$strip_x + 0.2}] $vss_y
+rect metal4 [expr {$strip_x - 0.2}] $vss_y [expr {$strip_x + 0.2}] $cap_y
 via3 $strip_x $vss_y
 
 # ------------------------------------------------------------------------------
 # Buses, rails and pins
 # ------------------------------------------------------------------------------
 
-draw_tracks amp1 [list SCAN,right $scan_y VDD,left $vdd_y OTAOUT,left $cap_y]
-draw_tracks amp2 [list SCAN,right $scan_y VSS,right $vss_y]
-via2 [track_x amp1 SCAN right] $scan_y
-via2 $scan_x $scan_y
-via2 [track_x amp1 VDD left] $vdd_y
-via2 [track_x amp2 VSS right] $vss_y
+foreach column $pair_columns {
+    draw_tracks $column [list VDD,right $vdd_y]
+    via2 [track_x $column VDD right] $vdd_y
+}
+draw_tracks sink [list VSS,right $vss_y VDD,right $vdd_y]
+draw_tracks source [list VDD,left $vdd_y]
+via2 [track_x sink VSS right] $vss_y
+via2 [track_x sink VDD right] $vdd_y
+via2 [track_x source VDD left] $vdd_y
 
 set half [expr {$rail_width / 2.0}]
-set right_edge [expr {$vss_x + 1.0}]
-rect metal3 $slice_left [expr {$scan_y - $half}] [expr {$scan_x + 0.2}] [expr {$scan_y + $half}]
+set right_edge [expr {max([track_x source TAIL right], $strip_x) + 1.0}]
+rect metal3 $slice_left [expr {$scan_y - $scan_width / 2.0}] [expr {$scan_x + 0.25}] [expr {$scan_y + $scan_width / 2.0}]
+via2 $scan_x $scan_y
+label_on SCAN metal3 $slice_left [expr {$scan_y - $scan_width / 2.0}] [expr {$slice_left + 1.0}] [expr {$scan_y + $scan_width / 2.0}]
 foreach y [list $vdd_y $refline_y $vss_y] {
     rect metal3 $slice_left [expr {$y - $half}] $right_edge [expr {$y + $half}]
 }
-foreach {name y} [list SCAN $scan_y VDD $vdd_y REFLINE $refline_y VSS $vss_y] {
+foreach {name y} [list VDD $vdd_y REFLINE $refline_y VSS $vss_y] {
     label_on $name metal3 $slice_left [expr {$y - $half}] [expr {$slice_left + 1.0}] [expr {$y + $half}]
 }
-foreach {name side} {VREF left IAMP right OTAOUT left} {
-    set x [track_x amp1 $name $side]
-    set y [lindex $span(amp1,$name,$side) 1]
+foreach {name column side} {VREF pair1 left IAMP source right OTAOUT sink left} {
+    set x [track_x $column $name $side]
+    set y [lindex $span($column,$name,$side) 1]
     label_on $name metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
