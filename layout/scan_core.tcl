@@ -106,9 +106,9 @@ proc place {name x y} {
 
 # Places a kit device with its guard ring centred on (x, y) and returns the
 # half width and half height of the ring's centre line
-proc device {name type w l nf x y} {
+proc device {name type w l nf x y args} {
     box values 0 0 0 0
-    magic::gencell sky130::$type $name w $w l $l nf $nf guard 1
+    magic::gencell sky130::$type $name w $w l $l nf $nf guard 1 {*}$args
     place $name $x $y
     set ring [cellname property [instance list celldef $name] FIXED_BBOX]
     return [list [expr {[lindex $ring 2] / 200.0}] [expr {[lindex $ring 3] / 200.0}]]
@@ -124,8 +124,8 @@ proc cell_half {type args} {
     return [list [expr {[lindex $ring 2] / 200.0}] [expr {[lindex $ring 3] / 200.0}]]
 }
 
-proc ring_half {type w l nf} {
-    return [cell_half $type w $w l $l nf $nf guard 1]
+proc ring_half {type w l nf args} {
+    return [cell_half $type w $w l $l nf $nf guard 1 {*}$args]
 }
 
 # ------------------------------------------------------------------------------
@@ -139,8 +139,8 @@ proc ring_half {type w l nf} {
 # nfet_01v8, nwell for pfet_01v8 or lvt for pfet_01v8_lvt, and a device is
 # {name kind left right gate gate_side ?below?}, drawn as one finger of its
 # kind. A left of "bridge" ties the left diffusion to the right one, for the
-# shorted dummies. The gate leaves from the upper contact, or from the lower
-# one when the device is marked below.
+# shorted dummies. The gate leaves from the upper contact, and a device
+# marked above or below is drawn with that one gate contact only.
 #
 # The generator puts the upper gate pad 0.16 to 0.39 um (nfet) or 0.205 to
 # 0.435 um (pfet) above the channel, so gate stubs keep to 0.21 to 0.39 um.
@@ -189,6 +189,14 @@ proc idle_pad {x half y} {
     rect metal1 [expr {$x - $half}] [expr {$y - 0.09}] [expr {$x + $half}] [expr {$y + 0.09}]
 }
 
+proc contacts {gate_end} {
+    switch -- $gate_end {
+        above   { return {botc 0} }
+        below   { return {topc 0} }
+        default { return {} }
+    }
+}
+
 proc device_type {well} {
     switch -- $well {
         ""      { return sky130_fd_pr__nfet_01v8 }
@@ -205,7 +213,7 @@ proc column_height {groups} {
         set height [expr {$height + $group_gap - 0.44}]
         foreach entry $devices {
             lassign $size([lindex $entry 1]) w l
-            lassign [ring_half [device_type $well] $w $l 1] hx hy
+            lassign [ring_half [device_type $well] $w $l 1 {*}[contacts [lindex $entry 6]]] hx hy
             set height [expr {$height + 2 * $hy + 0.44}]
         }
     }
@@ -225,13 +233,14 @@ proc column {column top groups} {
         foreach entry $devices {
             lassign $entry name kind left right gate gate_side gate_end
             lassign $size($kind) w l
-            lassign [ring_half $type $w $l 1] hx hy
+            set options [contacts $gate_end]
+            lassign [ring_half $type $w $l 1 {*}$options] hx hy
             if {!$first} {
                 set y [expr {$y - 0.44}]
                 rect locali [expr {$x - 0.3}] [expr {$y + 0.525}] [expr {$x + 0.3}] [expr {$y - 0.085}]
             }
             set centre [expr {$y - $hy}]
-            device $name $type $w $l 1 $x $centre
+            device $name $type $w $l 1 $x $centre {*}$options
             set widest [expr {max($widest, $hx)}]
             if {$first} {
                 mcon $x $y
@@ -245,11 +254,16 @@ proc column {column top groups} {
                 branch $column $left left [expr {$x - $strip}] $centre
             }
             branch $column $right right [expr {$x + $strip}] $centre
-            set contacts [list [expr {$centre + $w / 2.0 + 0.3}] [expr {$centre - $w / 2.0 - 0.3}]]
-            if {$gate_end eq "below"} { set contacts [lreverse $contacts] }
-            lassign $contacts gate_at($name) idle
+            # a single gate contact sits 0.51 um inside the ring's centre line
+            switch -- $gate_end {
+                above   { set gate_at($name) [expr {$centre + $hy - 0.51}] }
+                below   { set gate_at($name) [expr {$centre - $hy + 0.51}] }
+                default {
+                    set gate_at($name) [expr {$centre + $w / 2.0 + 0.3}]
+                    idle_pad $x [expr {$l / 2.0 + 0.13}] [expr {$centre - $w / 2.0 - 0.3}]
+                }
+            }
             branch $column $gate $gate_side $x $gate_at($name) 0.18
-            idle_pad $x [expr {$l / 2.0 + 0.13}] $idle
 
             set y [expr {$centre - $hy}]
             set first 0
@@ -388,7 +402,7 @@ set amp_groups(source) [list [list nwell VDD left $devices]]
 
 set amp_columns [concat $pair_columns sink source]
 foreach column $pair_columns {
-    set tracks($column,left)  {X Y VREF}
+    set tracks($column,left)  {X VREF Y}
     set tracks($column,right) {VDD TAIL SCAN}
 }
 set tracks(sink,left)    {X Y P OTAOUT}
