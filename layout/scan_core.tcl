@@ -355,6 +355,7 @@ proc finger {name kind left right gate side} {
 
 set pair_count [lindex $size(pair) 2]
 set load_count [lindex $size(load) 2]
+set copy_count [lindex $size(copy) 2]
 set tail_count [lindex $size(tail) 2]
 if {$pair_count % 4} { error "the pair needs a multiple of four fingers a side" }
 
@@ -375,15 +376,15 @@ foreach column $pair_columns {
     set amp_groups($column) [list [list lvt VDD right $devices]]
 }
 
-# The loads sit in the middle of their copies, X side left of Y side
+# The loads sit between their copies, X side above Y side
 set devices [list [finger DL load bridge VSS VSS right]]
-for {set index 0} {$index < $load_count} {incr index} {
+for {set index 0} {$index < $copy_count} {incr index} {
     lappend devices [finger MOX copy OTAOUT VSS X left]
 }
 foreach side [centred $load_count MLX MLY] {
     lappend devices [finger $side load [expr {$side eq "MLX" ? "X" : "Y"}] VSS CM right]
 }
-for {set index 0} {$index < $load_count} {incr index} {
+for {set index 0} {$index < $copy_count} {incr index} {
     lappend devices [finger MOY copy P VSS Y left]
 }
 lappend devices [finger DL load bridge VSS VSS right]
@@ -429,16 +430,20 @@ set feedforward_y [expr {$scan_y - $scan_width / 2.0 - 2.0 - $cl / 2.0}]
 set feedback_y    [expr {$feedforward_y - $cl / 2.0 - 2.2 - $feedback_hy}]
 set guard_y       [expr {$feedback_hy + 0.95}]
 
-# Magic extracts a snake (segments) (l + 0.13) - 4.29 um long, so each
-# segment is drawn to make up the schematic length
+# Magic extracts a snake of n segments drawn l um long as n (l + 0.13) -
+# 4.29 um, so the segments are drawn to make up the schematic length.
 lassign $resistor(common_mode) rw rl segments
 set rl [expr {($rl + 4.29) / $segments - 0.13}]
 set resistor_type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rw]]
 lassign [cell_half $resistor_type w $rw l $rl nx $segments snake 1 guard 1] resistor_hx resistor_hy
 set resistor_y  [expr {$feedback_y - $guard_y - 1.2 - $resistor_hy}]
-set band_top    [expr {min($amp_bottom - 1.0, $resistor_y - $resistor_hy - 1.0,
-                           2.0 - [column_height $slice_groups] - $rail_gap + ([llength $crossings] - 1) * $cross_pitch)}]
-set band_bottom [expr {$band_top - ([llength $crossings] - 1) * $cross_pitch}]
+
+# The band sits as low as the slices allow, which leaves room above it for
+# the compensation capacitor
+set slice_rail  [expr {-[column_height $slice_groups] - $rail_gap}]
+set band_span   [expr {([llength $crossings] - 1) * $cross_pitch}]
+set band_top    [expr {min($amp_bottom - 1.0, $resistor_y - $resistor_hy - 1.0, $slice_rail + 2.0 + $band_span)}]
+set band_bottom [expr {$band_top - $band_span}]
 
 # ------------------------------------------------------------------------------
 # Steering slice
@@ -593,6 +598,7 @@ foreach column $pair_columns {
 
 # RX runs from X to CM and RY from CM to Y, both snakes with their ends at
 # the bottom, in rings on VSS. Their ends and ring taps drop on metal 2.
+if {$segments % 2} { error "the resistors need an even number of segments" }
 set segment_pitch [expr {$rw + 0.48}]
 set end_dx [expr {($segments - 1) / 2.0 * $segment_pitch}]
 set end_y  [expr {$resistor_y - $rl / 2.0 + 1.08}]
@@ -629,7 +635,7 @@ foreach net {TAIL VREF X Y} {
 lappend points(TAIL) source right
 lappend points(X) sink left
 lappend points(Y) sink left
-set points(CM)     {sink right}
+set points(CM) {sink right}
 
 set y $band_top
 foreach net $crossings {
