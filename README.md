@@ -44,22 +44,22 @@ The datasheet is doc/datasheet.rst. The model and its fit are described in doc/m
 
 ## 2 Layout
 
-`scan_core` is drawn by layout/scan_core.tcl with Magic's device generators and is built into build/layout by `make layout`. The 17 slices sit in a row under the SCAN bus (metal 3), with the VDD, REFLINE and VSS rails below them, so no select line crosses SCAN and REFLINE is metal only. The sense OTA's input pair is split A B B A over two columns with shorted dummies at the ends, its mirror is interdigitated, C_FF has its top plate on SCAN, and the feedback device has its own n-well tapped to SCAN inside a VSS guard ring. The picture below is rendered from the GDS by scripts/render_layout.py (`make doc/scan_core_layout.png`).
+`scan_core` is drawn by layout/scan_core.tcl with Magic's device generators and is built into build/layout by `make layout`. Every device size is in the table at the top of the script. The 17 slices sit in a row under the SCAN bus (metal 3, 0.5 um wide), with the VDD, REFLINE and VSS rails below them, so no select line crosses SCAN and REFLINE is metal only. The sense amplifier lies to the right of the slices, beside the feedback device's n-well and away from the bus. The feedback device has its own n-well tapped to SCAN inside a VSS guard ring, with C_FF above it (top plate on SCAN) and the common-mode resistors RX and RY below it as res_high_po snakes. The input pair is common-centroid over four columns, each with shorted dummies at both ends, and SCAN reaches its gates on metal 4 from the feedback device's source bar. The loads sit between their output copies, also with shorted dummies at both ends, the tail fingers surround the bias diode, and C_C lies below the tail. Nets shared between the columns cross on metal 3 in a band above the rails. The picture below is rendered from the GDS by scripts/render_layout.py (`make doc/scan_core_layout.png`).
 
 ![scan_core layout](doc/scan_core_layout.png)
 
-The figures of the drawn core are listed below, from `signoff run signoff/core.toml` in the CI run of section 3 (SIGNOFF PASS). SCAN's capacitance was summed from the extracted netlist of that run.
+The figures of the drawn core are listed below, from `signoff run signoff/core.toml` on commit 65f6db6 (SIGNOFF PASS), with the sense OTA's provisional sizes of commit 38276b7. SCAN's capacitance was summed from the extracted netlist of that run.
 
 | Figure | Value |
 |---|---|
-| Area | 24,476 um2 |
+| Area | 19,209 um2 |
 | DRC errors, Magic full rules and KLayout deck | 0 |
 | LVS | match |
-| SCAN extracted capacitance | 176 fF (128 fF to VSS, 23 fF to VLOG) |
-| Sense-loop margin on the core alone, position 8 at 20 nA, OTA current from `bias` (at least 50 deg) | 76.6 deg tt, 78.1 deg ss_hot, 82.3 deg ff_hot |
+| SCAN extracted capacitance | 173 fF (126 fF to VSS, 23 fF to VLOG) |
+| Sense-loop margin on the core alone, position 8 at 20 nA, OTA current from `bias` (at least 50 deg) | 65.6 deg tt, 68.0 deg ss_hot, 70.9 deg ff_hot |
 | Both switch gates of slice 8 below 1.4 V on a select edge | 0 ns at every corner |
 
-Most of SCAN's capacitance is the 232 um metal-3 bus and the feedback device's n-well. The budget of the POISE architecture, section 4, gave the scan line wiring 20 fF and counted the n-well with the device.
+SCAN's extracted capacitance is held at 176 fF or less (the POISE architecture, section 13.4). The feedback device's n-well carries 43 fF of it and the pair's gates with their metal-4 link 12 fF, each found by extracting a copy with that part disconnected. The budget of the POISE architecture, section 4, gave the scan line wiring 20 fF and counted the n-well with the device.
 
 The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flow/config.mk and flow/constraint.sdc, run under build/flow), with CLK constrained at 100 ns, 20 ns port delays, a 5 % derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners of sky130_fd_sc_hd. In the CI run of section 3 the routed block is 57.2 by 57.2 um (3,276 um2) and holds 118 cells (21 flip-flops, 68 logic cells, 25 buffers and 4 clock-tree cells), not counting 31 tap cells and the fill. Its figures are in section 3. It is not drawn into the macro's layout, its GDS stays in build/, and it has no LVS, because the flow's own LVS step fails as installed.
 
