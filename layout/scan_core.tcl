@@ -18,10 +18,10 @@ array set size {
     nand_p     {0.84 0.15 1}
     nand_n     {0.84 0.15 1}
     bias       {2    4    1}
-    tail       {2    4    5}
+    tail       {2    4    6}
     pair       {7    1.5  4}
-    load       {0.7  8    1}
-    copy       {0.7  8    1}
+    load       {0.77 7.3  1}
+    copy       {0.42 4    1}
     mirror     {4    1    1}
     feedback   {7    0.35 50}
 }
@@ -29,11 +29,11 @@ array set size {
 # common-mode resistors (W um, L um, snake segments) and the two MIM
 # capacitors (W L um)
 array set resistor {
-    common_mode  {0.35 244 12}
+    common_mode  {0.35 211 12}
 }
 array set capacitor {
-    feedforward  {4  4}
-    compensation {15 15}
+    feedforward  {4    4}
+    compensation {23.5 23.5}
 }
 
 set output_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
@@ -137,10 +137,10 @@ proc ring_half {type w l nf args} {
 # and gate leaves sideways on metal 1 to a vertical metal 2 track of its net.
 # A group is {well body_net body_side {device ...}}, with a well of "" for
 # nfet_01v8, nwell for pfet_01v8 or lvt for pfet_01v8_lvt, and a device is
-# {name kind left right gate gate_side ?below?}, drawn as one finger of its
+# {name kind left right gate gate_side ?end?}, drawn as one finger of its
 # kind. A left of "bridge" ties the left diffusion to the right one, for the
-# shorted dummies. The gate leaves from the upper contact, and a device
-# marked above or below is drawn with that one gate contact only.
+# shorted dummies. The gate leaves from the upper contact, and a device whose
+# end is above or below is drawn with that one gate contact only.
 #
 # The generator puts the upper gate pad 0.16 to 0.39 um (nfet) or 0.205 to
 # 0.435 um (pfet) above the channel, so gate stubs keep to 0.21 to 0.39 um.
@@ -656,18 +656,17 @@ foreach net $crossings {
 }
 
 # ------------------------------------------------------------------------------
-# Compensation capacitor, below the tail
+# Compensation capacitor, over the output devices and the tail
 # ------------------------------------------------------------------------------
 
-# The plates keep 1.5 um from unrelated metal 3, as MIM plates must, and the
-# bottom plate reaches the VSS rail through its own metal 4 strip.
+# No metal 3 runs under the plates, which keep 1.5 um from unrelated metal 3
+# as MIM plates must. The bottom plate reaches the VSS rail through its own
+# metal 4 strip.
 lassign $capacitor(compensation) cw cl
 set otaout_x [track_x sink OTAOUT left]
-set cap_x [expr {[track_x source TAIL right] + 0.16 - $cw / 2.0}]
-set cap_y [expr {$band_top + 2.5 + $cl / 2.0}]
-if {$cap_y + $cl / 2.0 > $amp_top - [column_height $amp_groups(source)] - 1.0} {
-    error "the compensation capacitor does not fit below the tail"
-}
+set cap_x [expr {$otaout_x + 2.5 + $cw / 2.0}]
+set cap_y [expr {$amp_top - 1.0 - $cl / 2.0}]
+if {$cap_y - $cl / 2.0 < $band_top + 2.5} { error "the compensation capacitor reaches the crossings" }
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w $cw l $cl
 place XCC $cap_x $cap_y
