@@ -298,7 +298,8 @@ proc draw_tracks {column {extra {}}} {
 # ------------------------------------------------------------------------------
 
 # SCAN runs above the slices, the rails below them, from the top VDD,
-# REFLINE and VSS, all on metal 3. Pins leave the slices downwards.
+# REFLINE and VSS, all on metal 3. Pins leave the slices downwards. SCAN is
+# half as wide as the rails, which trims its capacitance.
 set slice_pitch 12.6
 set scan_y      1.5
 set rail_gap    2.5
