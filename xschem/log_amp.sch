@@ -267,10 +267,12 @@ T {3:1 copy of MLY, short
 for a high Y pole} 870 300 0 0 0.2 0.2 {layer=4}
 T {3:1 copy of MLX, sinks
 when SCAN rises} 1070 300 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=21 L=21 MF=4 spiceprefix=X}
 T {3.5 pF holds the 5 uA crossover
 near 4 MHz and keeps VLOG from
-following SCAN on an edge} 1220 150 0 0 0.2 0.2 {layer=4}
+following SCAN on an edge. Four
+21 um units, as the kit's MIM
+cell stops at 30 um} 1220 150 0 0 0.2 0.2 {layer=4}
 T {feedback} 1300 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -150 0 0 {name=CFF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 T {top plate on SCAN, the feedback
