@@ -21,19 +21,19 @@ array set size {
     tail       {2    4    6}
     pair       {7    1.5  4}
     load       {0.77 7.3  1}
-    copy       {0.42 4    1}
+    copy       {1.26 4    1}
     mirror     {4    1    1}
     feedback   {7    0.35 50}
 }
 
 # common-mode resistors (W um, L um, snake segments) and the two MIM
-# capacitors (W L um)
+# capacitors (W L um, and the columns and rows of an array)
 array set resistor {
     common_mode  {0.35 211 12}
 }
 array set capacitor {
-    feedforward  {4    4}
-    compensation {23.5 23.5}
+    feedforward  {4  4}
+    compensation {21 21 2 2}
 }
 
 set output_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
@@ -660,24 +660,39 @@ foreach net $crossings {
 # Compensation capacitor, over the output devices and the tail
 # ------------------------------------------------------------------------------
 
-# No metal 3 runs under the plates, which keep 1.5 um from unrelated metal 3
-# as MIM plates must. The bottom plate reaches the VSS rail through its own
+# C_C is an array of kit MIM cells, which stop at 30 um a side. No metal 3
+# runs under the plates, which keep 1.5 um from unrelated metal 3 and 1.2 um
+# from each other as MIM plates must. The top plates join on metal 4 above
+# the array, and each column's bottom plates reach the VSS rail on one
 # metal 4 strip.
-lassign $capacitor(compensation) cw cl
+lassign $capacitor(compensation) cw cl columns rows
 set otaout_x [track_x sink OTAOUT left]
-set cap_x [expr {$otaout_x + 2.5 + $cw / 2.0}]
-set cap_y [expr {$amp_top - 1.0 - $cl / 2.0}]
-if {$cap_y - $cl / 2.0 < $band_top + 2.5} { error "the compensation capacitor reaches the crossings" }
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w $cw l $cl
-place XCC $cap_x $cap_y
-rect metal4 [expr {$cap_x - 1.0}] [expr {$cap_y - 0.2}] $otaout_x [expr {$cap_y + 0.2}]
-reach sink OTAOUT left $cap_y
-via3 $otaout_x $cap_y
-via2 $otaout_x $cap_y
-set strip_x [expr {$cap_x + $cw / 2.0 + 0.67}]
-rect metal4 [expr {$strip_x - 0.2}] $vss_y [expr {$strip_x + 0.2}] $cap_y
-via3 $strip_x $vss_y
+set first_x  [expr {$otaout_x + 2.0 + $cw / 2.0 + 0.93}]
+set first_y  [expr {$amp_top - 1.0 - $cl / 2.0 - 0.2}]
+set bar_y    [expr {$amp_top - 0.5}]
+set pitch_x  [expr {$cw + 3.1}]
+set pitch_y  [expr {$cl + 1.6}]
+if {$first_y - ($rows - 1) * $pitch_y - $cl / 2.0 - 0.2 < $band_top + 2.0} {
+    error "the compensation capacitor reaches the crossings"
+}
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {$first_x + $column * $pitch_x}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$first_y - $row * $pitch_y}]
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC$column$row w $cw l $cl
+        place XCC$column$row $x $y
+    }
+    set plate_x [expr {$x - 1.0}]
+    set strip_x [expr {$x + $cw / 2.0 + 0.67}]
+    rect metal4 [expr {$plate_x - 0.2}] $y [expr {$plate_x + 0.2}] [expr {$bar_y + 0.2}]
+    rect metal4 [expr {$strip_x - 0.2}] $vss_y [expr {$strip_x + 0.2}] $first_y
+    via3 $strip_x $vss_y
+}
+rect metal4 $otaout_x [expr {$bar_y - 0.2}] [expr {$plate_x + 0.2}] [expr {$bar_y + 0.2}]
+reach sink OTAOUT left $bar_y
+via3 $otaout_x $bar_y
+via2 $otaout_x $bar_y
 
 # ------------------------------------------------------------------------------
 # Buses, rails and pins
