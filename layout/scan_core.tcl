@@ -18,10 +18,10 @@ array set size {
     nand_p     {0.84 0.15 1}
     nand_n     {0.84 0.15 1}
     bias       {2    4    1}
-    tail       {2    4    6}
+    tail       {2    4    7}
     pair       {7    1.5  4}
-    load       {0.77 7.3  1}
-    copy       {1.26 4    1}
+    load       {0.84 6.86 1}
+    copy       {1.26 3.43 1}
     mirror     {4    1    1}
     feedback   {7    0.35 50}
 }
@@ -33,7 +33,7 @@ array set resistor {
 }
 array set capacitor {
     feedforward  {4  4}
-    compensation {21 21 2 2}
+    compensation {23.5 23.5 2 2}
 }
 
 set output_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
@@ -439,11 +439,19 @@ set resistor_type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rw]]
 lassign [cell_half $resistor_type w $rw l $rl nx $segments snake 1 guard 1] resistor_hx resistor_hy
 set resistor_y  [expr {$feedback_y - $guard_y - 1.2 - $resistor_hy}]
 
-# The band sits as low as the slices allow, which leaves room above it for
-# the compensation capacitor
+# The compensation capacitor hangs from the top of the output columns, its
+# MIM plates 1.2 um apart
+lassign $capacitor(compensation) cw cl columns rows
+set pitch_x     [expr {$cw + 3.1}]
+set pitch_y     [expr {$cl + 1.6}]
+set cap_bottom  [expr {$amp_top - 0.2 - $rows * $pitch_y + 1.2}]
+
+# The band sits as low as the slices allow, or lower where the amplifier
+# needs it
 set slice_rail  [expr {-[column_height $slice_groups] - $rail_gap}]
 set band_span   [expr {([llength $crossings] - 1) * $cross_pitch}]
-set band_top    [expr {min($amp_bottom - 1.0, $resistor_y - $resistor_hy - 1.0, $slice_rail + 2.0 + $band_span)}]
+set band_top    [expr {min($amp_bottom - 1.0, $resistor_y - $resistor_hy - 1.0, $cap_bottom - 2.0,
+                           $slice_rail + 2.0 + $band_span)}]
 set band_bottom [expr {$band_top - $band_span}]
 
 # ------------------------------------------------------------------------------
@@ -668,13 +676,8 @@ foreach net $crossings {
 lassign $capacitor(compensation) cw cl columns rows
 set otaout_x [track_x sink OTAOUT left]
 set first_x  [expr {$otaout_x + 2.0 + $cw / 2.0 + 0.93}]
-set first_y  [expr {$amp_top - 1.0 - $cl / 2.0 - 0.2}]
-set bar_y    [expr {$amp_top - 0.5}]
-set pitch_x  [expr {$cw + 3.1}]
-set pitch_y  [expr {$cl + 1.6}]
-if {$first_y - ($rows - 1) * $pitch_y - $cl / 2.0 - 0.2 < $band_top + 2.0} {
-    error "the compensation capacitor reaches the crossings"
-}
+set first_y  [expr {$amp_top - 0.2 - $cl / 2.0 - 0.2}]
+set bar_y    [expr {$amp_top + 0.6}]
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$first_x + $column * $pitch_x}]
     for {set row 0} {$row < $rows} {incr row} {
