@@ -44,19 +44,19 @@ The datasheet is doc/datasheet.rst. The model and its fit are described in doc/m
 
 ## 2 Layout
 
-`scan_core` is drawn by layout/scan_core.tcl with Magic's device generators and is built into build/layout by `make layout`. Every device size is in the table at the top of the script. The 17 slices sit in a row under the SCAN bus (metal 3, 0.5 um wide), with the VDD, REFLINE and VSS rails below them, so no select line crosses SCAN and REFLINE is metal only. The sense amplifier lies to the right of the slices, beside the feedback device's n-well and away from the bus. The feedback device has its own n-well tapped to SCAN inside a VSS guard ring, with C_FF above it (top plate on SCAN) and the common-mode resistors RX and RY below it as res_high_po snakes. The input pair is common-centroid over four columns, each with shorted dummies at both ends, and SCAN reaches its gates on metal 4 from the feedback device's source bar. The loads sit between their output copies, also with shorted dummies at both ends, the tail fingers surround the bias diode, and C_C lies over the output devices and the tail, with no metal 3 under it. Nets shared between the columns cross on metal 3 in a band above the rails. The picture below is rendered from the GDS by scripts/render_layout.py (`make doc/scan_core_layout.png`).
+`scan_core` is drawn by layout/scan_core.tcl with Magic's device generators and is built into build/layout by `make layout`. Every device size is in the table at the top of the script. The 17 slices sit in a row under the SCAN bus (metal 3, 0.5 um wide), with the VDD, REFLINE and VSS rails below them, so no select line crosses SCAN and REFLINE is metal only. The sense amplifier lies to the right of the slices, beside the feedback device's n-well and away from the bus. The feedback device has its own n-well tapped to SCAN inside a VSS guard ring, with C_FF above it (top plate on SCAN) and the common-mode resistors RX and RY below it as res_high_po snakes. The input pair is common-centroid over four columns, each with shorted dummies at both ends, and SCAN reaches its gates on metal 4 from the feedback device's source bar. The loads sit between their output copies, also with shorted dummies at both ends, the tail fingers surround the bias diode, and C_C, four MIM units in parallel because the kit's cell stops at 30 um, lies over the output devices and the tail with no metal 3 under it. Nets shared between the columns cross on metal 3 in a band above the rails. The picture below is rendered from the GDS by scripts/render_layout.py (`make doc/scan_core_layout.png`).
 
 ![scan_core layout](doc/scan_core_layout.png)
 
-The figures of the drawn core are listed below, from `signoff run signoff/core.toml` on commit b3873b3 (SIGNOFF PASS), with the sense OTA's sizes of commit c3217e3. SCAN's capacitance was summed from the extracted netlist of that run.
+The figures of the drawn core are listed below, from `signoff run signoff/core.toml` on commit 7592ff7 (SIGNOFF PASS), with the sense OTA's sizes of commit b2356e5. SCAN's capacitance was summed from the extracted netlist of that run.
 
 | Figure | Value |
 |---|---|
-| Area | 19,509 um2 |
+| Area | 21,579 um2 |
 | DRC errors, Magic full rules and KLayout deck | 0 |
 | LVS | match |
 | SCAN extracted capacitance | 173 fF (126 fF to VSS, 23 fF to VLOG) |
-| Sense-loop margin on the core alone, position 8 at 20 nA, OTA current from `bias` (at least 50 deg) | 74.5 deg tt, 75.3 deg ss_hot, 77.8 deg ff_hot |
+| Sense-loop margin on the core alone, position 8 at 20 nA, OTA current from `bias` (at least 50 deg) | 73.1 deg tt, 74.4 deg ss_hot, 77.0 deg ff_hot |
 | Both switch gates of slice 8 below 1.4 V on a select edge | 0 ns at every corner |
 
 SCAN's extracted capacitance is held at 176 fF or less (the POISE architecture, section 13.4). The feedback device's n-well carries 43 fF of it and the pair's gates with their metal-4 link 12 fF, each found by extracting a copy with that part disconnected. The budget of the POISE architecture, section 4, gave the scan line wiring 20 fF and counted the n-well with the device.
