@@ -21,19 +21,19 @@ array set size {
     tail       {2    4    7}
     pair       {7    1.5  4}
     load       {0.84 6.86 1}
-    copy       {1.26 3.43 1}
-    mirror     {4    1    1}
+    copy       {0.84 2.29 1}
+    mirror     {4    0.5  1}
     feedback   {7    0.35 50}
 }
 
 # common-mode resistors (W um, L um, snake segments) and the two MIM
 # capacitors (W L um, and the columns and rows of an array)
 array set resistor {
-    common_mode  {0.35 211 12}
+    common_mode  {0.35 180 12}
 }
 array set capacitor {
     feedforward  {4  4}
-    compensation {23.5 23.5 2 2}
+    compensation {21.5 21.5 2 2}
 }
 
 set output_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
