@@ -48,15 +48,15 @@ The datasheet is doc/datasheet.rst. The model and its fit are described in doc/m
 
 ![scan_core layout](doc/scan_core_layout.png)
 
-The figures of the drawn core are listed below, from `signoff run signoff/core.toml` on commit 7592ff7 (SIGNOFF PASS), with the sense OTA's sizes of commit b2356e5. SCAN's capacitance was summed from the extracted netlist of that run.
+The figures of the drawn core are listed below, from `signoff run signoff/core.toml` on commit 61037eb (SIGNOFF PASS), with the sense OTA's sizes of commit 8f3eccd. SCAN's capacitance was summed from the extracted netlist of that run.
 
 | Figure | Value |
 |---|---|
-| Area | 21,579 um2 |
+| Area | 20,946 um2 |
 | DRC errors, Magic full rules and KLayout deck | 0 |
 | LVS | match |
 | SCAN extracted capacitance | 173 fF (126 fF to VSS, 23 fF to VLOG) |
-| Sense-loop margin on the core alone, position 8 at 20 nA, OTA current from `bias` (at least 50 deg) | 73.1 deg tt, 74.4 deg ss_hot, 77.0 deg ff_hot |
+| Sense-loop margin on the core alone, position 8 at 20 nA, OTA current from `bias` (at least 50 deg) | 76.8 deg tt, 77.6 deg ss_hot, 79.8 deg ff_hot |
 | Both switch gates of slice 8 below 1.4 V on a select edge | 0 ns at every corner |
 
 SCAN's extracted capacitance is held at 176 fF or less (the POISE architecture, section 13.4). The feedback device's n-well carries 43 fF of it and the pair's gates with their metal-4 link 12 fF, each found by extracting a copy with that part disconnected. The budget of the POISE architecture, section 4, gave the scan line wiring 20 fF and counted the n-well with the device.
