@@ -31,7 +31,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -1170 -700 0 0 {name=l400 lab=VSS}
 T {0.85 Mohm with CBUF and
-the gates: corner 64 to 77 kHz} -1300 -820 0 0 0.15 0.15 {}
+the gates: corner 63 to 76 kHz} -1300 -820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1260 -620 0 1 {name=CBUF
 W=15
 L=20
@@ -59,15 +59,15 @@ N -1150 -560 -1020 -560 {lab=ibuf_filtered}
 N -1150 -400 -1020 -400 {lab=ibuf_filtered}
 C {sky130_fd_pr/res_high_po.sym} -1150 -140 0 0 {name=RSHIFT
 W=0.35
-L=330
+L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -1170 -140 0 0 {name=l404 lab=VSS}
-T {0.33 Mohm with CSHIFT and
-the gates: corner 55 to 68 kHz} -1300 -260 0 0 0.15 0.15 {}
+T {0.2 Mohm with CSHIFT and
+the gates: corner 54 to 67 kHz} -1300 -260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1260 -70 0 1 {name=CSHIFT
-W=40
+W=80
 L=20
 nf=1
 mult=1
@@ -83,7 +83,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} -1280 -100 0 0 {name=l405 lab=VSS}
 C {devices/lab_pin.sym} -1280 -70 0 0 {name=l406 lab=VSS}
 C {devices/lab_pin.sym} -1280 -40 0 0 {name=l407 lab=VSS}
-T {MOS capacitor to VSS, 5 pF,
+T {MOS capacitor to VSS, 10 pF:
+its kT/C sets the shift noise,
 low threshold, so it is inverted
 at the 0.47 V of the sink's gate} -1300 -25 0 0 0.15 0.15 {}
 N -1020 -200 -1150 -200 {lab=ISHIFT}
