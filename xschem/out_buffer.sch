@@ -152,7 +152,7 @@ T {Twelve units, 12 uA second stage.
 4 uA of it leaves through the string.
 Gate on the filtered line.} -890 -420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -200 0 0 {name=MSHIFT
-W=40
+W=10
 L=4
 nf=1
 mult=1
@@ -169,10 +169,10 @@ C {devices/lab_pin.sym} -980 -230 0 1 {name=l41 lab=ISHIFT}
 C {devices/lab_pin.sym} -980 -170 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} -1020 -200 0 0 {name=l43 lab=ISHIFT}
 C {devices/lab_pin.sym} -980 -200 0 1 {name=l44 lab=VSS}
-T {ISHIFT diode, W/L 10 keeps
-the unit in weak inversion.} -890 -220 0 0 0.15 0.15 {}
+T {ISHIFT diode, W/L 2.5 as
+each sink unit.} -890 -220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -40 0 0 {name=MSINK[3:0]
-W=40
+W=10
 L=4
 nf=1
 mult=1
@@ -189,10 +189,10 @@ C {devices/lab_pin.sym} -980 -70 0 1 {name=l47 lab=sink}
 C {devices/lab_pin.sym} -980 -10 0 1 {name=l48 lab=VSS}
 C {devices/lab_pin.sym} -980 -40 0 1 {name=l50 lab=VSS}
 T {Four units, 4 uA shift sink, gate filtered.
-Weak inversion, so it saturates
-near 0.1 V with VLOG at 0.19 V.
-L 4 um for output resistance,
-because the drain follows VLOG.} -890 -60 0 0 0.15 0.15 {}
+The drain swings with VOUT and kicks the
+filtered gate through its overlap, which
+recovers with the filter's 3 us, so W is
+kept at 10 um. Saturates near 0.1 V.} -890 -60 0 0 0.15 0.15 {}
 T {First stage} -500 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -760 0 0 {name=MINP
 W=20
