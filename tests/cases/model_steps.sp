@@ -78,6 +78,7 @@ Ndut VDD 0 VREF REFLINE
 + clog      = 0.254e-12
 + itail     = 0.358e-6
 + vota      = 0.134
++ vexpand   = 0.05
 
 .control
 pre_osdi build/model/poise.osdi

@@ -32,13 +32,17 @@ The blocks are listed below. The schematics are the sources and are edited in xs
 |---|---|---|
 | `steer_slice` | xschem/steer_slice.sch | one position: nfet_01v8 switches to SCAN and REFLINE, make-before-break gates from a local delay |
 | `steer_array` | xschem/steer_array.sch | 17 slices as the vector instance xslice[16:0], position 16 on ITRIM |
-| `log_amp` | xschem/log_amp.sch | pfet-input single-stage OTA, pfet_01v8_lvt feedback device (W/L 1000) in its own n-well, C_FF on cap_mim_m3_1 |
+| `log_amp` | xschem/log_amp.sch | class-AB single-stage OTA with a pfet_01v8_lvt input pair and resistive local common-mode feedback, pfet_01v8_lvt feedback device (W/L 1000) in its own n-well, C_FF on cap_mim_m3_1 |
 | `scan_core` | xschem/scan_core.sch, layout/scan_core.tcl | `steer_array` and `log_amp`, the drawn cell |
-| `out_buffer` | xschem/out_buffer.sch | two-stage Miller OTA follower into 3 pF, 5-bit res_high_po level shift with force and sense tap trees |
-| `bias` | xschem/bias.sch | weak-inversion beta multiplier with cascodes and start-up, keep-alive of 1 to 2 nA into position 16 |
+| `out_buffer` | xschem/out_buffer.sch | two-stage Miller OTA follower into 3 pF on a pfet_01v8_lvt pair, 5-bit res_high_po level shift with force and sense tap trees, RC filters on its bias and shift-sink gates |
+| `bias` | xschem/bias.sch | weak-inversion beta multiplier with cascodes and start-up, an RC filter on the gate of the sense-amplifier and buffer mirrors, keep-alive of 1.3 to 2.1 nA into position 16 |
 | `poise` | spice/poise.spice | top level joining the three leaf cells |
 | `scan_sequencer` | rtl/scan_sequencer.sv, flow/ | one-hot token over 17 positions, reload, synchronised reset release and HOLD, routed on sky130_fd_sc_hd |
 | `poise` model | model/poise.va | Verilog-A model of the macro, compiled by OpenVAF, fitted to the transistors at each corner by the model bench |
+
+The sense amplifier is a current-mirror OTA whose two nfet loads share their gate through two resistors, RX and RY, from the pair's drains X and Y. The resistors hold the loads' gate at the common mode, so a difference current of the pair swings X and Y by up to 0.25 V. The output devices MOX and MOY, three times the loads, take their gates from X and Y, and MOY reaches VLOG through the pfet mirror MPD and MPO. At rest they carry three times the half tail, which sets the small-signal transconductance and so the loop margins. On an edge the swing of X or Y raises the current of one output device with the square of its gate drive, to about three times its rest value, while the other turns off. This form was chosen because its tail is fixed, so the tail can take its current from a filtered bias line with no adaptive path around the filter, and because it keeps the pfet input pair of a single-stage OTA at a 1.62 V supply. The pair's n-well is on VDD, because on the tail the low-threshold pair left its drains too little room above the loads at ff_hot. The picture below is rendered from xschem/log_amp.sch by xschem and rsvg-convert.
+
+![log_amp schematic](doc/log_amp_schematic.png)
 
 The datasheet is doc/datasheet.rst. The model and its fit are described in doc/model.rst, and the multi-frame records of the model in doc/records.rst.
 
