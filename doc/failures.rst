@@ -565,3 +565,123 @@ against their records. Those runs are not kept.
    circuit with `.options klu` printed "Noise simulation is not (yet)
    supported with 'option KLU'", so the deck names the sparse solver. The
    small circuit is not kept in the project.
+
+11 Second sense amplifier
+-------------------------
+
+The failures below were met while the class-AB sense amplifier, the buffer's
+first stage, the bias filters and the redrawn core were built. Figures named
+by a bench are from `signoff sim signoff/poise.toml BENCH` at the corner and
+commit given, on the schematic (`--schematic`) unless the extracted core is
+named. Block decks and single-device sweeps run outside sign-off are not kept
+in the project.
+
+11.1 Pair's well on the tail left the drains no room
+   With the n-well of the pfet_01v8_lvt pair on its tail, the pair's source
+   sat only 0.04 to 0.09 V above the common mode of the strong-inversion
+   loads at ff_hot (single-device sweeps), so X and Y could not swing. The
+   well is on VDD, which lifts the tail, and the pair's L is 1.5 um. With the
+   well on VDD the same sweeps gave 0.34 to 0.50 V. The buffer's first stage
+   met the same case (its pair's drain at 1 mV above the mirror at ss_cold
+   and 5 uA) and took the same fix.
+
+11.2 First sizing of the sense OTA had 46 degrees at 5 uA
+   With 0.46 pF on OTAOUT and output copies of 1:1 the loop bench read 46.4
+   degrees at 5 uA with a 6.5 MHz crossover (tt, commit 38276b7). The
+   capacitance on OTAOUT is sized with the OTA's transconductance (3.76 pF in
+   four MIM units), which holds the 5 uA crossover near 4 MHz.
+
+11.3 Square-law output copies gave too little drive
+   With 1:1 output copies at the loads' 0.3 V overdrive, the output reached
+   about 2.7 times its rest current within the 0.25 to 0.3 V that X and Y can
+   swing. The settle bench then read a down-step overshoot of 21.3, 33.1,
+   38.7 and 30.7 mV at tt, ss_cold, ss_hot and ff_hot, SCAN peaks of 0.818 V
+   (ss_hot) and 0.820 V (ff_hot), and a pixel-node peak of 0.885 V at ss_cold
+   (commit c3217e3). The copies are 3:1, the tail 1:7 and the output copies
+   and mirror short. The same bench then met every excursion goal at every
+   corner (commit 8f3eccd), after two intermediate sizings that still missed
+   the overshoot goal by up to 3.6 mV (commits 95ffba7 and b2356e5).
+
+11.4 Scratch decks without the sign-off start-up file
+   A scratch loop deck without `ngbehavior=hsa` and `num_threads=1` read a
+   5 uA crossover of 5.35 MHz where the loop bench read 6.54 MHz. Scratch
+   decks now take the same start-up lines.
+
+11.5 A shortened step deck read half the overshoot
+   A step deck with its own select edges read a down-step overshoot of
+   10.3 mV where the settle bench read 21.6 mV (ss_hot, commit b2356e5). The
+   cause was not found. Candidates are judged on the settle bench itself.
+
+11.6 Shift-sink gate filter slowed the output
+   With the shift sink's gate filtered, settling on the whole circuit rose
+   from 1.20 us with the old buffer to 3.13 us at tt, and the down-step
+   overshoot from 8.0 to 12.3 mV (settle bench, schematic, commit
+   0d93177). The sink's drain follows VOUT through the string, so a 0.2 V
+   step kicked the filtered gate by 0.93 mV through the overlap of the four
+   40 um sink units, and the gate recovered with the filter's 2.7 us time
+   constant. VOUT less VFB was still 3.2 mV off 3 us
+   after the edge, while VLOG and VFB had settled. The sink units and their
+   diode are 10 um wide. The same bench then read 1.43 us and 6.5 mV, with
+   the noise at 20 nA unchanged (floor ratio 2.69 against 2.70, commit
+   fec4399 with the narrower sink).
+
+11.7 Sink conductance carries the supply into the output
+   At ss_hot the weak-inversion shift sink's output conductance, about 9 %
+   per volt and the same at L of 4, 8, 12 and 16 um, turns the supply
+   dependence of the force tree's drop (0.48 V/V at the sink node) into
+   16 mV/V at VOUT, so the psrr bench read 35.3 dB at ss_hot (commit
+   1aee87c, extracted core of eeb10a6). Force-tree switches four times wider
+   gave 44.0 dB but cost the buffer 15 degrees of margin at tt, and were
+   reverted. Not fixed (goal supply_rejection).
+
+11.8 Sense OTA's output carries the supply
+   With the new sense OTA the psrr bench read 40.7 dB at VLOG at tt, against
+   about 75 dB with the first OTA. VDD moves the tail by 0.167 V/V and the
+   pair's drains by 33 and 8 mV/V, and SCAN by 5.6 mV/V, so the OTA's
+   offset follows the supply through the channel-length modulation of its
+   output branches. Longer MPD and MPO (W/L 8/1) gave 41.9 dB, and longer
+   MOX and MOY (2.52/6.87) gave 41.3 dB with the 5 uA margin down to 55.1
+   degrees (tt, commit 0d93177 with each change). Neither was kept.
+   Not fixed (goal supply_rejection).
+
+11.9 A filter on the level-shift source held start-up to 19.8 us
+   A gate filter on XM10 drew its charge from the core's N2 node, and the
+   start-up row read 19.8 us at ss_cold (13.2 us without it). The level-shift
+   line is filtered once, at the sink's gate, which also filters XM10, the
+   core and the sink's diode above its corner.
+
+11.10 A filter ahead of an exponential device settles slowly
+   XM9's current is exponential in its gate voltage, so a filtered current
+   needs about 6.5 time constants to come within 2 %, not 4. At a 60 kHz
+   corner start-up read 19.7 us at tt and 19.8 us at ss_cold. The N1 filter's
+   corner is near 100 kHz (96 to 119 kHz over the corners).
+
+11.11 Cascode of the bias core without headroom
+   XM2C had 5 mV across it at ss_cold and 1.62 V, because YB sat at N1.
+   XMNB1 and XMNB2 are W/L 480/1, and XM2C keeps 0.121 V at ss_cold.
+
+11.12 A wide buffer pair gave a large offset
+   A pfet_01v8_lvt buffer pair of W/L 80 with a strong-inversion mirror gave
+   -16 mV of systematic offset and 2.1 mV/V of supply sensitivity at ss_hot.
+   W/L 20 gives -4 to -6 mV and 0.11 mV/V.
+
+11.13 Layout of the redrawn core
+   - The resistors RX and RY extracted at 240.87 um against 244 um, because
+     Magic extracts a snake of n segments drawn l um long as n(l + 0.13) -
+     4.29 um. The script sizes the segments to the schematic's L (180.03
+     against 180 um).
+   - The MPD and MPO n-well floated, because its VDD track never reached the
+     rail. The track now reaches the rail through a via.
+   - SCAN read 184.7 fF with a metal-3 branch of the bus over the feedback
+     device and a gate contact at the top of every pair finger. A metal-4
+     link between the pair's gate rows, one gate contact per finger, C_FF's
+     top plate straight onto the SCAN track and a 0.5 um bus give 173.3 fF.
+   - The kit's MIM cell stops at 30 um, so a 43 um C_C was clamped and its
+     bottom plate was found open by LVS. C_C is four 21.5 um units in
+     parallel in the schematic and in the layout, 0.9 % above the single
+     plate. Unit plates 0.34 um apart broke capm.2b, capm.11 and met3.3d and
+     are now 1.2 um apart.
+   - A VREF track beside Y loaded it 5.5 fF more than X. The tracks run
+     X, VREF, Y (49.0 and 48.3 fF).
+   - Before its schematic hunk was renewed, the feedback_flavour patch
+     applied with fuzz to MIP's model line instead of MFB's.
