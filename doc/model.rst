@@ -207,75 +207,65 @@ The figures that the bench prints are listed below.
 3 Figures
 ---------
 
-The figures below come from `signoff sim signoff/poise.toml model --corner
-tt,ss_hot -j 2`, run by `make records` at commit aa37540.
+The figures below come from run T1, `make test` at commit fa31d0c, whose
+`signoff run signoff/poise.toml` runs the model bench at tt on the second
+sense amplifier with the extracted core. The ss_hot fit of `make records`
+(commit aa37540) belongs to the first sense amplifier and was not rerun, so it
+is not listed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 50 25 25
 
    * - Figure
      - tt
-     - ss_hot
      - Limit
    * - error_mv (mV)
-     - 0.034
-     - 0.121
-     - at most 8, tt
+     - 0.033
+     - at most 8
    * - dynamic_mv (mV)
-     - 22.8
-     - 21.3
-     - at most 40, tt, goal
+     - 13.5
+     - at most 40, goal
    * - settle_dynamic_mv, frame_dynamic_mv (mV)
-     - 20.6, 22.8
-     - 20.8, 21.3
+     - 9.2, 13.5
      -
    * - trim_error_mv, keepalive_error_mv (mV)
-     - 0.023, 0.001
-     - 0.120, 0.003
+     - 0.021, 0.001
      -
    * - v0 (V), slope (mV a decade)
-     - 0.8911, 84.0
-     - 0.9916, 99.0
+     - 0.9086, 85.4
      -
    * - ispec (uA), B at 5 uA (mV)
-     - 29.9, -13.3
-     - 46.0, -12.6
+     - 29.0, -13.7
      -
    * - trim_step (mV), keepalive (nA)
-     - 9.32, 1.68
-     - 11.23, 1.26
+     - 10.01, 1.66
      -
    * - cscan, cfeedback, clog (fF)
-     - 361, 294, 258
-     - 415, 327, 322
+     - 245, 293, 566
      -
-   * - itail (nA), vota (mV)
-     - 358, 135
-     - 391, 128
+   * - itail (nA), vota (mV), vexpand (mV)
+     - 1232, 183, 10000
      -
    * - tau at 20 nA, model and transistors (us)
-     - 0.80, 0.89
-     - 0.98, 1.08
+     - 0.72, 0.79
      -
    * - tau at 80 nA, 320 nA, 1.25 uA, 5 uA, model (us)
-     - 0.36, 0.25, 0.22, 0.21
-     - 0.41, 0.27, 0.23, 0.22
+     - 0.28, 0.17, 0.14, 0.13
      -
    * - the same, transistors (us)
-     - 0.37, 0.23, 0.20, 0.19
-     - 0.43, 0.26, 0.22, 0.21
+     - 0.27, 0.15, 0.12, 0.11
      -
    * - tau of the down and up steps, model and transistors (us)
-     - -0.56 and 0.41, -0.57 and 0.39
-     - -0.60 and 0.46, -0.59 and 0.45
+     - 0.066 and 0.18, 0.057 and 0.17
      -
 
-The largest dynamic difference lies 2 us into the slot of position 16 at both
-corners, where the keep-alive's 1.3 to 1.7 nA settles slowest. At tt the
-bench takes 4.8 CPU minutes on this machine, most of it in the scanned
-transistor deck (`signoff sim signoff/poise.toml model --corner tt`, commit
-9fc3ced).
+The fit put vexpand at its 10 V ceiling, where the limited sinh is the tanh
+of a class-A amplifier with a 1.23 uA limit. On these records the class-AB
+output's growth is not needed to follow the transistors within the dynamic
+goal, and the down step no longer overshoots enough to read a negative tau.
+The largest dynamic difference lies 1 us into a slot of position 0 in the
+frame run, which follows the open position 16.
 
 4 Dynamic goal
 --------------
@@ -288,11 +278,17 @@ settle sequence, the largest 1 us into the slot of position 4 of the frame)
 in `signoff sim signoff/poise.toml model --corner tt`, against 22.8 mV for
 the fitted model. The copy was not kept.
 
-In both scanned runs the sequencer in d_cosim drives every select line low
-until the first clock edge at 10 us, so the transistors' VLOG starts from its
-upper limit. VOUT still reads 1.59 V 12 us into that first slot of position 0
-(20 nA, tt), against 0.951 V static, and the model, which does not carry the
-limit, reads 0.951 V. That slot is therefore left out of the dynamic figure.
+The copy with halved capacitances was not rerun on the second sense
+amplifier.
+
+In both scanned runs the operating point is taken before d_cosim drives any
+select line, so SCAN starts near 0 V, and the transistors' VLOG at its upper
+limit. The sequencer now selects position 0 12 ns into the run (design
+failures, note 9.5), but SCAN then climbs with pixel 0's 20 nA, and VOUT read
+1.594 V 12 us into that first slot at tt, against 0.951 V static, while the
+model, which does not carry the limit, read 0.951 V (model bench at tt with
+the first sense amplifier, commit befc820). That slot is therefore left out
+of the dynamic figure.
 
 5 Planted fault
 ---------------
