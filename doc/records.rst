@@ -18,7 +18,9 @@ no noise. The datasheet combines them with the noise estimate.
 -----
 
 The run that made the figures of this document is listed below. CPU time is
-user plus system time on this machine (8 cores, shared with other work).
+user plus system time on this machine (8 cores, shared with other work). The
+records were made with the model fitted to the first sense amplifier, at
+commit aa37540, and were not rerun on the second.
 
 .. list-table::
    :header-rows: 1
