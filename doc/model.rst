@@ -104,22 +104,22 @@ bench at the run's corner, and the others keep their defaults.
      - default
    * - cscan, cfeedback, clog
      - F
-     - above 0, to 10 pF
+     - above 0, to 100 pF
      - SCAN to ground, VLOG to SCAN, VLOG to ground
      - fitted
    * - itail
      - A
-     - above 0, to 100 uA
+     - above 0, to 1 mA
      - largest sense amplifier current
      - fitted
    * - vota
      - V
-     - above 0, to 2 V
+     - above 0, to 20 V
      - itail over the sense amplifier's small-signal transconductance
      - fitted
    * - vexpand
      - V
-     - above 0, to 10 V
+     - above 0, to 100 V
      - scale of the sense amplifier's expansive growth
      - fitted
    * - gswitch
@@ -203,6 +203,10 @@ The figures that the bench prints are listed below.
      - mean delay of each small step and of both large steps on the model,
        and with the prefix transistor\_ on the transistors; a step that
        overshoots reads negative
+
+The model declares each sense-loop parameter over ten times the range that
+the bench's fit searches, so that a fit at the edge of its range still makes
+a valid card.
 
 3 Figures
 ---------

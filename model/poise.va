@@ -42,17 +42,17 @@ module poise(VDD, VSS, VREF, REFLINE, PIX, ITRIM, SEL, TRIM, VOUT);
 
     // sense loop
     (* units = "F", desc = "capacitance of SCAN to ground, selected pixel included" *)
-    parameter real cscan     = 0.35e-12 from (0.0:10e-12];
+    parameter real cscan     = 0.35e-12 from (0.0:100e-12];
     (* units = "F", desc = "capacitance from VLOG to SCAN" *)
-    parameter real cfeedback = 0.3e-12  from (0.0:10e-12];
+    parameter real cfeedback = 0.3e-12  from (0.0:100e-12];
     (* units = "F", desc = "capacitance of VLOG to ground" *)
-    parameter real clog      = 0.2e-12  from (0.0:10e-12];
+    parameter real clog      = 0.2e-12  from (0.0:100e-12];
     (* units = "A", desc = "largest current of the sense amplifier into VLOG" *)
-    parameter real itail     = 0.45e-6  from (0.0:100e-6];
+    parameter real itail     = 0.45e-6  from (0.0:1e-3];
     (* units = "V", desc = "itail over the sense amplifier's quiescent transconductance" *)
-    parameter real vota      = 0.1      from (0.0:2.0];
+    parameter real vota      = 0.1      from (0.0:20.0];
     (* units = "V", desc = "scale of the sense amplifier's expansive growth" *)
-    parameter real vexpand   = 0.1      from (0.0:10.0];
+    parameter real vexpand   = 0.1      from (0.0:100.0];
 
     // pins
     (* units = "S", desc = "conductance that holds a pixel pin on its wire" *)
