@@ -380,7 +380,8 @@ with the second sense amplifier.
      - The psrr bench prints VOUT's rejection at 10 Hz, 1 kHz, 10 kHz,
        100 kHz and 1 MHz at every corner, under a goal of at least 50 dB
        from 10 Hz to 10 kHz.
-     - psrr bench at every corner, row supply_rejection and its goal
+     - psrr bench at every corner, row supply_rejection and its goal; run T1
+       read 32.9 to 39.4 dB, so the goal stands in signoff/pending
 
 Two minor points of the same reading went with the bias work: the cascode
 XM2C had 5 mV across it at ss_cold and 1.62 V, and the keep-alive spans 1.36
@@ -392,7 +393,8 @@ to 2.07 nA over the corners. Both are in the datasheet.
 The plan of the second sense amplifier was read by one reviewer against the
 specification, the whole plan, the findings above and the built design, by
 hand calculation. One finding was blocking and three serious, and the plan
-was fixed before the work began. They are listed below.
+was fixed before the work began. They are listed below, with figures from
+run T1 (`make test` at commit fa31d0c, README, section 3).
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +414,8 @@ was fixed before the work began. They are listed below.
      - blocking
      - The filter corners are at least 50 kHz, and the start-up bench takes
        its figure on the IBUF line, which passes a filtered mirror.
-     - row bias_startup at every corner; the bias_startup_open fault
+     - row bias_startup at every corner (7.5 to 13.3 us in run T1); the
+       bias_startup_open fault
    * - 30
      - The string reaches 141 mV above code 16 and the ss_cold mean before
        trim is -108.2 mV, so a goal on the trim range left at the worst of
@@ -432,6 +435,7 @@ was fixed before the work began. They are listed below.
        with the OTA's transconductance so that the crossover stays near
        today's.
      - row sense_margin_5u at every corner and the margin goal of 62.5 deg
+       (63.6 to 69.8 deg in run T1)
    * - 32
      - The buffer's mirror gave 0.17 mV of the buffer's 0.20 mV noise line.
        With it unchanged and every other line at budget, one 20 nA sample
@@ -440,7 +444,8 @@ was fixed before the work began. They are listed below.
      - The buffer's first stage is part of the step: its mirror in strong
        inversion at a third of its pair's transconductance, pair and tail
        sized for noise, the budget made at tt and ss_hot.
-     - noise bench at tt and ss_hot, the goal of 2.0 on the floor ratio
+     - noise bench at tt and ss_hot, the goal of 2.0 on the floor ratio;
+       run T1 read 2.80 and 3.12, so the goal stands in signoff/pending
    * - 33
      - The SCAN goal alone lets the ss_cold pixel run to forward bias,
        because the scan switch passes 5 uA with 20 mV only up to 0.72 V at
@@ -448,7 +453,8 @@ was fixed before the work began. They are listed below.
      - minor
      - The pixel-node goal (at most the SCAN peak + 0.05 V and VDD - 0.3 V)
        binds SCAN near those levels.
-     - settle bench, pixel_margin_v at every corner and its goal
+     - settle bench, pixel_margin_v at every corner and its goal; run T1
+       read -2.1 mV at ss_cold, so the goal stands in signoff/pending
    * - 34
      - A filter on the tail mirror's gate moves 0.01 % of its step within
        the 15 ns edge, so an adaptive current fed through it would leave the
@@ -465,12 +471,13 @@ was fixed before the work began. They are listed below.
      - minor
      - The model's amplifier term is a limited sinh, which reduces to the
        tanh for a large expansion scale, and the bench fits that scale.
-     - rows model_agreement and model_dynamic at tt; the fit's test with a
-       known expansive law
+     - rows model_agreement and model_dynamic at tt (0.033 and 13.5 mV in
+       run T1); the fit's test with a known expansive law
    * - 36
      - A pfet_01v8 pair sized for 0.12 V under a 1.5 uA tail at ss_cold adds
        0.1 to 0.2 pF to SCAN and raises the noise gain.
      - minor
      - The pair is pfet_01v8_lvt, and its gate is counted in SCAN's
        extracted capacitance.
-     - SCAN's extracted capacitance (README, section 2); the noise bench
+     - SCAN's extracted capacitance (173.3 fF, README, section 2); the noise
+       bench
