@@ -32,11 +32,11 @@ user plus system time of the whole make target on this machine (8 cores).
      - Design
      - CPU time
      - Wall time
-   * - C2
-     - `make crossings SWEEP_JOBS=7`
-     - commit 027adca
-     - 1161 s
-     - 3 min 23 s
+   * - C3
+     - `make crossings SWEEP_JOBS=3`
+     - commit 3885cc0
+     - 2974 s
+     - 17 min 24 s
    * - M2
      - `make mismatch SWEEP_JOBS=7`
      - commit 027adca
@@ -44,9 +44,11 @@ user plus system time of the whole make target on this machine (8 cores).
      - 12 min 52 s
 
 `make crossings` runs `signoff sim sweeps/crossings.toml loop logfit buffer
-startup` at the eight crossings, and `make mismatch` runs `signoff sim
+startup` at the nine crossings, and `make mismatch` runs `signoff sim
 sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30`,
-both on SWEEP_JOBS ngspice processes (2 unless given). Earlier runs of both
+both on SWEEP_JOBS ngspice processes (2 unless given). Runs C3 and M4 were
+made on the second sense amplifier, the buffer's new first stage and the bias
+filters. Earlier runs of both
 targets (C0, C1 and M1, on the schematic before the feedback device was
 widened and the scan core drawn) led to the changes of this step. Their
 figures are kept with the attempts in the design failures, section 7.
@@ -85,6 +87,11 @@ sign-off configuration and adds only corners. They are listed below.
      - 1.62
      - 27
      - typical
+   * - ff_low_hot
+     - ff
+     - 1.62
+     - 85
+     - low
    * - ss_rclow_cold
      - ss
      - 1.62
@@ -110,263 +117,103 @@ sign-off configuration and adds only corners. They are listed below.
 and logfit for the scan core (logfit also holds the level shift), buffer for
 the output buffer and startup for the bias. The loop bench also runs at the
 passive crossings, because the sense OTA's tail is a copy of the bias current.
-The results are given below. The logfit figure lists the log conformity, the
-lowest drain voltage of the level-shift sink over the sweep, and VOUT at 5 uA
-and at 20 nA (code 16, before trim). The buffer figure lists the margin and
-the unity-gain frequency, and the startup figure the start-up time and the
-bias-core current of the kicked reference.
+The crossing ff_low_hot (ff, 1.62 V, 85 C) puts VLOG highest against the
+supply, where the buffer's first stage has least room on its tail. The results
+of run C3 are given below, with the limits of the rows (sense-loop margins at
+least 50 deg, log conformity at most 6 mV, buffer margin at least 55 deg,
+start-up at most 20 us) and the buffer tail's bound of 0.1 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 16 40 14 8
+   :widths: 16 12 10 10 12 12 14 10
 
-   * - Block
-     - Bench
-     - Crossing
-     - Figure
-     - Limit
-     - Run
-   * - scan_core
-     - loop
-     - ff_cold_low
-     - 72.4 deg at 20 nA, 67.5 deg at 5 uA
-     - at least 50 deg
-     - C2
-   * - scan_core
-     - loop
-     - ss_hot_high
-     - 76.7 deg at 20 nA, 64.8 deg at 5 uA
-     - at least 50 deg
-     - C2
-   * - scan_core
-     - loop
-     - sf_low
-     - 73.4 deg at 20 nA, 67.0 deg at 5 uA
-     - at least 50 deg
-     - C2
-   * - scan_core
-     - loop
-     - fs_low
-     - 75.3 deg at 20 nA, 67.3 deg at 5 uA
-     - at least 50 deg
-     - C2
-   * - scan_core
-     - loop
-     - ss_rclow_cold
-     - 71.5 deg at 20 nA, 66.6 deg at 5 uA
-     - at least 50 deg
-     - C2
-   * - scan_core
-     - loop
-     - ss_rclow_hot
-     - 78.9 deg at 20 nA, 59.4 deg at 5 uA
-     - at least 50 deg
-     - C2
-   * - scan_core
-     - loop
-     - ff_rchigh_cold
-     - 69.4 deg at 20 nA, 71.8 deg at 5 uA
-     - at least 50 deg
-     - C2
-   * - scan_core
-     - loop
-     - ff_rchigh_hot
-     - 77.6 deg at 20 nA, 66.5 deg at 5 uA
-     - at least 50 deg
-     - C2
-   * - scan_core, level shift
-     - logfit
-     - ff_cold_low
-     - 3.96 mV, sink 0.437 V, VOUT 0.694 to 0.882 V
-     - at most 6 mV
-     - C2
-   * - scan_core, level shift
-     - logfit
-     - ss_hot_high
-     - 2.66 mV, sink 0.449 V, VOUT 0.812 to 1.065 V
-     - at most 6 mV
-     - C2
-   * - scan_core, level shift
-     - logfit
-     - sf_low
-     - 2.78 mV, sink 0.282 V, VOUT 0.576 to 0.791 V
-     - at most 6 mV
-     - C2
-   * - scan_core, level shift
-     - logfit
-     - fs_low
-     - 3.53 mV, sink 0.537 V, VOUT 0.898 to 1.112 V
-     - at most 6 mV
-     - C2
-   * - scan_core, level shift
-     - logfit
-     - ss_rclow_cold
-     - 3.68 mV, sink 0.231 V, VOUT 0.492 to 0.679 V
-     - at most 6 mV
-     - C2
-   * - scan_core, level shift
-     - logfit
-     - ss_rclow_hot
-     - 2.84 mV, sink 0.412 V, VOUT 0.815 to 1.065 V
-     - at most 6 mV
-     - C2
-   * - scan_core, level shift
-     - logfit
-     - ff_rchigh_cold
-     - 3.95 mV, sink 0.451 V, VOUT 0.691 to 0.880 V
-     - at most 6 mV
-     - C2
-   * - scan_core, level shift
-     - logfit
-     - ff_rchigh_hot
-     - 2.87 mV, sink 0.660 V, VOUT 1.009 to 1.261 V
-     - at most 6 mV
-     - C2
-   * - out_buffer
-     - buffer
-     - ff_cold_low
-     - 83.0 deg, 1.50 MHz
-     - at least 55 deg
-     - C2
-   * - out_buffer
-     - buffer
-     - ss_hot_high
-     - 89.3 deg, 1.35 MHz
-     - at least 55 deg
-     - C2
-   * - out_buffer
-     - buffer
-     - sf_low
-     - 86.7 deg, 1.35 MHz
-     - at least 55 deg
-     - C2
-   * - out_buffer
-     - buffer
-     - fs_low
-     - 82.0 deg, 1.13 MHz
-     - at least 55 deg
-     - C2
-   * - out_buffer
-     - buffer
-     - ss_rclow_cold
-     - 81.6 deg, 1.70 MHz
-     - at least 55 deg
-     - C2
-   * - out_buffer
-     - buffer
-     - ss_rclow_hot
-     - 80.6 deg, 2.06 MHz
-     - at least 55 deg
-     - C2
-   * - out_buffer
-     - buffer
-     - ff_rchigh_cold
-     - 88.2 deg, 1.07 MHz
-     - at least 55 deg
-     - C2
-   * - out_buffer
-     - buffer
-     - ff_rchigh_hot
-     - 89.6 deg, 1.25 MHz
-     - at least 55 deg
-     - C2
-   * - bias
-     - startup
-     - ff_cold_low
-     - 1.60 us, 0.866 uA
-     - at most 20 us
-     - C2
-   * - bias
-     - startup
-     - ss_hot_high
-     - 0.27 us, 0.945 uA
-     - at most 20 us
-     - C2
-   * - bias
-     - startup
-     - sf_low
-     - 1.65 us, 0.875 uA
-     - at most 20 us
-     - C2
-   * - bias
-     - startup
-     - fs_low
-     - 1.32 us, 0.881 uA
-     - at most 20 us
-     - C2
-   * - bias
-     - startup
-     - ss_rclow_cold
-     - 1.72 us, 0.923 uA
-     - at most 20 us
-     - C2
-   * - bias
-     - startup
-     - ss_rclow_hot
-     - 0.67 us, 1.233 uA
-     - at most 20 us
-     - C2
-   * - bias
-     - startup
-     - ff_rchigh_cold
-     - 0.73 us, 0.672 uA
-     - at most 20 us
-     - C2
-   * - bias
-     - startup
-     - ff_rchigh_hot
-     - 0.21 us, 0.885 uA
-     - at most 20 us
-     - C2
+   * - Crossing
+     - Sense-loop margin at 20 nA and 5 uA (deg)
+     - Log conformity (mV)
+     - Lowest sink drain (V)
+     - VOUT at 5 uA and 20 nA, code 16 (V)
+     - Buffer margin (deg) and unity gain (MHz)
+     - Buffer tail source-drain at 20 nA and in the keep-alive slot (V)
+     - Start-up (us)
+   * - ff_cold_low
+     - 76.5, 63.4
+     - 4.10
+     - 0.429
+     - 0.701, 0.893
+     - 83.6, 1.84
+     - 0.431, 0.370
+     - 10.2
+   * - ss_hot_high
+     - 77.3, 64.0
+     - 2.76
+     - 0.440
+     - 0.833, 1.090
+     - 90.1, 1.49
+     - 0.680, 0.581
+     - 10.1
+   * - sf_low
+     - 76.8, 65.9
+     - 2.63
+     - 0.272
+     - 0.589, 0.806
+     - 88.2, 1.54
+     - 0.428, 0.351
+     - 11.1
+   * - fs_low
+     - 78.3, 72.4
+     - 3.78
+     - 0.528
+     - 0.913, 1.131
+     - 79.7, 1.53
+     - 0.399, 0.330
+     - 10.9
+   * - ff_low_hot
+     - 81.3, 75.1
+     - 3.06
+     - 0.598
+     - 1.028, 1.281
+     - 79.1, 1.95
+     - 0.339, 0.256
+     - 8.9
+   * - ss_rclow_cold
+     - 77.0, 68.7
+     - 3.42
+     - 0.216
+     - 0.494, 0.684
+     - 82.4, 1.97
+     - 0.462, 0.409
+     - 10.0
+   * - ss_rclow_hot
+     - 79.9, 67.2
+     - 3.44
+     - 0.399
+     - 0.825, 1.081
+     - 77.3, 2.11
+     - 0.368, 0.280
+     - 8.8
+   * - ff_rchigh_cold
+     - 74.8, 64.7
+     - 4.04
+     - 0.445
+     - 0.705, 0.898
+     - 93.2, 1.24
+     - 0.743, 0.677
+     - 12.1
+   * - ff_rchigh_hot
+     - 77.3, 63.9
+     - 2.88
+     - 0.659
+     - 1.036, 1.293
+     - 90.8, 1.34
+     - 0.649, 0.556
+     - 10.5
 
-No block stopped working and no row was missed at any crossing, so no
-crossing is kept in a sign-off configuration. The worst result of each block is
-listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Figure
-     - Worst
-     - Crossing
-     - Limit
-   * - scan_core
-     - sense-loop margin at 5 uA
-     - 59.4 deg
-     - ss_rclow_hot
-     - at least 50 deg
-   * - scan_core
-     - sense-loop margin at 20 nA
-     - 69.4 deg
-     - ff_rchigh_cold
-     - at least 50 deg
-   * - scan_core, level shift
-     - log conformity
-     - 3.96 mV
-     - ff_cold_low
-     - at most 6 mV
-   * - level shift
-     - lowest sink drain voltage
-     - 0.231 V
-     - ss_rclow_cold
-     - 0.08 V of saturation
-   * - out_buffer
-     - buffer margin
-     - 80.6 deg
-     - ss_rclow_hot
-     - at least 55 deg
-   * - bias
-     - start-up time
-     - 1.72 us
-     - ss_rclow_cold
-     - at most 20 us
-
-The thinnest figure is the sense-loop margin at 5 uA with the passives low at
-85 C, where the OTA tail, a copy of the bias current, is largest against
-the slow transistors. Log conformity at ff and -20 C read 5.43 mV on the
-schematic before the feedback device was widened (`make crossings` at commits
-9f63947 and a1ede0a) and now reads 3.96 mV.
+No row was missed and no block stopped working at any crossing, so no
+crossing is kept in a sign-off configuration. The thinnest figures are the
+sense-loop margin at 5 uA at ff_cold_low (63.4 deg), the log conformity at
+ff_cold_low (4.10 mV, against the goal of 4.5 mV), the lowest sink drain at
+ss_rclow_cold (0.216 V) and the buffer tail in the keep-alive slot at
+ff_low_hot (0.256 V). The settle bench was not run at the crossings.
 
 3 Mismatch
 ----------

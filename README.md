@@ -126,7 +126,7 @@ The supply rejection at VOUT is listed below in dB, with position 8 at 20 nA, fr
 
 The noise is an estimate from ngspice's .noise at a held position, integrated from 0.1 Hz to 1 GHz (at least ten times the loop's -3 dB point) with the photocurrent's shot noise added, because ngspice has no periodic noise analysis and its devices are silent in transient. One sample at 20 nA carries 0.389 mV rms at tt (0.697 mV with the first sense amplifier), against a VOUT step of 0.374 mV for a 1 % change in current, and the mean of 30 frames carries 0.095 mV rms. In a 0.5 to 5 Hz pulse band, after sampling once a frame, the noise is 44.6 uV rms (0.12 % of the current) at 20 nA and 43.4 uV rms (0.11 %) at 1 uA, at tt. The level-shift sink, its diode and its filter resistor give 45 % of the variance of one sample at 20 nA at tt. The sense amplifier's own devices gave 0.164 mV rms of it on the schematic (its design runs at commit 8f3eccd). The datasheet, section 9, gives the method and the largest contributors.
 
-FAULTS
+The six planted faults were caught, each on a copy of the project. With the select polarity swapped in the slice schematic and in the drawn slice, crosstalk read 294.8 to 299.8 mV (`signoff run signoff/poise.toml --only faults` at commit 3885cc0). With the start-up device of the bias disconnected, start-up read 30 us, the whole window, at every corner (same run). With the token register's asynchronous reset removed, the reset test read 396 unknown or wrong outputs (same run). With the feedback device's n-well tapped to VDD in the layout, LVS failed (run T1). With the feedback device placed as pfet_01v8 in the schematic and the layout alike, the model bench read 22.3 mV against the transistors at tt (`signoff sim signoff/poise.toml model --corner tt` on a patched copy of commit 62c6829), while the patched layout still matched its patched schematic (`signoff run signoff/core.toml --only lvs` on a patched copy of the redrawn core). With the reload of a register that is not one-hot removed, the sequencer bench read 1,970 failed checks (`make sequencer-bench` on a patched copy of commit 62c6829). In run T1 the reload patch did not apply to the sequencer's new reset, and under the feedback-flavour fault the model bench stopped, because the fit put clog at its 10 pF bound, which the model's own declaration then refused by rounding. Commit 62c6829 renews the reload patch and declares the model's loop parameters over ten times the fit's range.
 
 The crossed corners (process against supply, temperature and the passives) and 30 mismatch samples of the trim and of both amplifier offsets are recorded in doc/corners.rst. CROSSMISMATCH
 
