@@ -283,11 +283,15 @@ Its signoff/core.toml run read SIGNOFF PASS. Its signoff/poise.toml run met
 every locked row at every corner, and its verdict read FAIL. The crosstalk
 figure of about 0.03 mV was taken for a figure that had lost its prefix, so
 the crosstalk rows read as not measured and the select_polarity fault, which
-the crosstalk row catches, could catch nothing. Commit 3885cc0 lists the figure as printed, with no change to a
-circuit or a bench, and section 3.6 gives the figure. The reload fault's
-patch no longer applies to the sequencer's source, and under the
-feedback_flavour fault the model bench stopped with an ngspice error instead
-of failing the row model_agreement. Four of the project's goals are missed,
+the crosstalk row catches, could catch nothing. Commit 3885cc0 lists the
+figure as printed, with no change to a circuit or a bench, and section 3.6
+gives the figure. In the same run the reload fault's patch no longer applied
+to the sequencer's source, and under the feedback_flavour fault the model
+bench stopped with an ngspice error instead of failing the row
+model_agreement, because the fit put clog at its 10 pF bound and the model's
+own declaration refused it by rounding. Commit 62c6829 renews the patch and
+declares the model's loop parameters over ten times the fit's range. On
+patched copies the six faults were then caught (README, section 3). Four of the project's goals are missed,
 as listed below. Runs CI, R1 and M3 were made on earlier circuits. Run CI
 gives only the trim rows of section 3.4, and runs R1 and M3 give the records
 of section 7 and the trim figures of sections 3.4 and 6.
