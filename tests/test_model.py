@@ -187,13 +187,19 @@ def test_loop_small_step_slows_with_the_feedback_capacitance():
     assert taus[1] / taus[0] == pytest.approx(2.0, rel=0.25)
 
 
-def test_loop_fit_recovers_a_known_loop():
-    times, values = loop_record(LOOP)
+def fit_and_replay(loop):
+    """Fitted loop of a known record, and the worst reading of its replay against the record."""
+    times, values = loop_record(loop)
     fitted = model.fit_loop(times, values, STATIC, SHORT)
     edges, _ = model.step_edges(SHORT)
     reads, truth, _ = model.fit_readings(times, values, SHORT)
     again = model.simulate_loop(edges, reads, STATIC, fitted)
-    assert max(abs(a - b) for a, b in zip(again, truth)) < 1e-3
+    return fitted, max(abs(a - b) for a, b in zip(again, truth)), (edges, reads, truth)
+
+
+def test_loop_fit_recovers_a_known_loop():
+    fitted, error, _ = fit_and_replay(LOOP)
+    assert error < 1e-3
     assert fitted["cfeedback"] == pytest.approx(LOOP["cfeedback"], rel=0.2)
 
 
@@ -229,12 +235,8 @@ def test_amplifier_slope_matches_its_current():
 
 
 def test_loop_fit_recovers_a_known_expansive_loop():
-    times, values = loop_record(EXPANSIVE)
-    fitted = model.fit_loop(times, values, STATIC, SHORT)
-    edges, _ = model.step_edges(SHORT)
-    reads, truth, _ = model.fit_readings(times, values, SHORT)
-    again = model.simulate_loop(edges, reads, STATIC, fitted)
-    assert max(abs(a - b) for a, b in zip(again, truth)) < 1e-3
+    fitted, error, (edges, reads, truth) = fit_and_replay(EXPANSIVE)
+    assert error < 1e-3
     assert fitted["cfeedback"] == pytest.approx(EXPANSIVE["cfeedback"], rel=0.2)
     # a tanh with the same quiescent transconductance misses the record
     tanh = dict(fitted, vexpand=10.0)
