@@ -1,6 +1,6 @@
 # POISE
 
-POISE is a hard macro on SKY130 that scans a column of sixteen photodiode pixels, and a seventeenth trim position, onto one logarithmic output for a wearable pulse-oximetry chip. It works by current-mode scanning at virtual ground. Every pixel sources its photocurrent into one of two wires held at 0.60 V: the selected pixel into the scan line, which a logarithmic current-sense amplifier holds at virtual ground, and the other sixteen positions into the reference line, which a pin holds. No photodiode changes voltage when it is selected (section 6 gives the exception, a bright step at the slow corner), so each pixel settles against the feedback device's conductance and not by recharging a column. The technique is that of Mead and Delbrück, "Scanners for Visualizing Activity of Analog VLSI Circuitry", sections 2.4 and 4.2.
+POISE is a hard macro on SKY130 that scans a column of sixteen photodiode pixels, and a seventeenth trim position, onto one logarithmic output for a wearable pulse-oximetry chip. It works by current-mode scanning at virtual ground. Every pixel sources its photocurrent into one of two wires held at 0.60 V: the selected pixel into the scan line, which a logarithmic current-sense amplifier holds at virtual ground, and the other sixteen positions into the reference line, which a pin holds. No photodiode changes voltage when it is selected, apart from a lift of up to 0.23 V for a few hundred ns on a bright step (section 3), so each pixel settles against the feedback device's conductance and not by recharging a column. The technique is that of Mead and Delbrück, "Scanners for Visualizing Activity of Analog VLSI Circuitry", sections 2.4 and 4.2.
 
 The pins of `poise` are listed below. The sequencer adds CLK, RST_N and HOLD as inputs and FRAME as an output, and drives SEL.
 
@@ -13,7 +13,7 @@ The pins of `poise` are listed below. The sequencer adds CLK, RST_N and HOLD as 
 | REFLINE | analog | 0.60 V through 10 ohm | reference line, returns up to 80 uA |
 | SEL[16:0] | digital in | VSS or VDD | position k on SCAN when high |
 | TRIM[4:0] | digital in | VSS or VDD | level-shift code, 16 is mid-scale |
-| VOUT | analog out | 0.49 to 1.26 V over corners, before trim | logarithmic output, 0.9 V at 100 nA and 27 C after trim, falls with current |
+| VOUT | analog out | 0.49 to 1.29 V over corners, before trim | logarithmic output, 0.9 V at 100 nA and 27 C after trim, falls with current |
 
 ## 1 Block diagram
 
@@ -65,7 +65,7 @@ The figures of the drawn core are listed below, from `signoff run signoff/core.t
 
 SCAN's extracted capacitance is held at 176 fF or less (the POISE architecture, section 13.4). The feedback device's n-well carries 43 fF of it and the pair's gates with their metal-4 link 12 fF, each found by extracting a copy with that part disconnected. The budget of the POISE architecture, section 4, gave the scan line wiring 20 fF and counted the n-well with the device.
 
-The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flow/config.mk and flow/constraint.sdc, run under build/flow), with CLK constrained at 100 ns, 20 ns port delays, a 5 % derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners of sky130_fd_sc_hd. In the CI run of section 3 the routed block is 57.2 by 57.2 um (3,276 um2) and holds 118 cells (21 flip-flops, 68 logic cells, 25 buffers and 4 clock-tree cells), not counting 31 tap cells and the fill. Its figures are in section 3. It is not drawn into the macro's layout, its GDS stays in build/, and it has no LVS, because the flow's own LVS step fails as installed.
+The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flow/config.mk and flow/constraint.sdc, run under build/flow), with CLK constrained at 100 ns, 20 ns port delays, a 5 % derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners of sky130_fd_sc_hd. In run T1 of section 3 the routed block's die is 2,969.2 um2 and holds 116 cells, not counting tap cells and the fill. Its figures are in section 3. It is not drawn into the macro's layout, its GDS stays in build/, and it has no LVS, because the flow's own LVS step fails as installed.
 
 ## 3 Results
 
@@ -138,7 +138,7 @@ The commands are listed below.
 |---|---|
 | `make demo` | scans one frame at the typical corner, prints each position's current, scanned and static output, and plots the frame into build/demo_frame.png |
 | `make test` | builds the netlists, the layout and the co-simulation library, runs the unit tests, and runs `signoff run` on each configuration in signoff/ |
-| `make crossings` | runs the loop, logfit, buffer and startup benches at eight crossed corners (about 20 CPU minutes) |
+| `make crossings` | runs the loop, logfit, buffer and startup benches at nine crossed corners (about 50 CPU minutes) |
 | `make mismatch` | runs the production trim and the offset bench with 30 mismatch samples at tt, ss_cold and ff_hot (about 90 CPU minutes) |
 | `make layout` | draws `scan_core` into build/layout/scan_core.gds |
 | `make records` | fits the model at tt and ss_hot and runs ten seconds of frames on it at each corner (about 100 CPU minutes) |
