@@ -37,11 +37,11 @@ user plus system time of the whole make target on this machine (8 cores).
      - commit 3885cc0
      - 2974 s
      - 17 min 24 s
-   * - M2
+   * - M4
      - `make mismatch SWEEP_JOBS=7`
-     - commit 027adca
-     - 5356 s
-     - 12 min 52 s
+     - commit 3885cc0
+     - 12950 s
+     - 31 min 2 s
 
 `make crossings` runs `signoff sim sweeps/crossings.toml loop logfit buffer
 startup` at the nine crossings, and `make mismatch` runs `signoff sim
@@ -224,8 +224,10 @@ trimmed output row does with 8. Sample k is drawn with seed k, so the row's
 8 samples are the first 8 of these 30. The code is searched at 1.8 V and VOUT
 is read at the run's supply. The range left is the distance from 0.9 V to
 VOUT at code 0 (below) and at code 31 (above) at 1.8 V, the smallest over the
-30 samples. The means and sigmas below were computed from the per-sample logs
-of run M2.
+30 samples. The reach is the trim range beyond the untrimmed mean in the
+direction the trim must go, 15 mean steps up or 16 down from code 16, plus the
+trimmed row's 8 mV, in untrimmed sigmas. The means and sigmas below were
+computed from the per-sample logs of run M4.
 
 .. list-table::
    :header-rows: 1
@@ -238,66 +240,79 @@ of run M2.
      - After trim, worst (mV)
      - Codes
      - Range left below, above (mV)
+     - Reach (sigmas)
    * - tt
      - 1.62
-     - -7.5
-     - 14.2
-     - -31.1 to 23.5
-     - 5.35
-     - 13 to 19
-     - 122.7, 109.6
+     - 7.7
+     - 7.1
+     - -9.0 to 26.2
+     - 6.56
+     - 13 to 17
+     - 140.5, 137.3
+     - 22.6
    * - tt
      - 1.98
-     - -6.3
-     - 14.3
-     - -30.1 to 25.0
-     - 4.36
-     - 13 to 19
-     - 122.7, 109.6
+     - 10.7
+     - 7.1
+     - -6.0 to 29.2
+     - 5.14
+     - 13 to 17
+     - 140.5, 137.3
+     - 22.2
    * - ss_cold
      - 1.62
-     - -108.6
-     - 14.0
-     - -131.6 to -78.2
-     - 5.20
-     - 24 to 30
-     - 226.3, 9.5
+     - -93.6
+     - 7.3
+     - -110.7 to -74.7
+     - 6.57
+     - 23 to 27
+     - 245.0, 38.0
+     - 9.3
    * - ss_cold
      - 1.98
-     - -107.8
-     - 14.1
-     - -130.9 to -77.1
-     - 4.73
-     - 24 to 30
-     - 226.3, 9.5
+     - -91.0
+     - 7.3
+     - -108.1 to -72.1
+     - 6.21
+     - 23 to 27
+     - 245.0, 38.0
+     - 9.7
    * - ff_hot
      - 1.62
-     - 94.4
-     - 14.3
-     - 70.2 to 125.9
-     - 5.25
-     - 2 to 8
-     - 18.3, 210.6
+     - 109.1
+     - 7.0
+     - 92.8 to 127.2
+     - 6.46
+     - 3 to 6
+     - 35.3, 236.7
+     - 8.1
    * - ff_hot
      - 1.98
-     - 96.0
-     - 14.5
-     - 71.6 to 127.9
-     - 4.65
-     - 2 to 8
-     - 18.3, 210.6
+     - 112.8
+     - 7.1
+     - 96.6 to 130.8
+     - 5.62
+     - 3 to 6
+     - 35.3, 236.7
+     - 7.4
 
 Every one of the 180 runs met the specification's 8 mV, and the worst was
-5.35 mV (tt, 1.62 V, sample 6), so the trimmed output row keeps a third of
-its limit as margin. No sample used an end code, and at least 9.5 mV of range
-is left at the top (ss_cold) and 18.3 mV at the bottom (ff_hot). The string
-cannot be centred more finely than one step of 9.3 mV.
+6.57 mV (ss_cold, 1.62 V, sample 20). No sample used an end code, and at
+least 35.3 mV of range is left at the bottom (ff_hot) and 38.0 mV at the top
+(ss_cold), against 9.5 mV with the first sense amplifier. The goal of a reach
+of at least 4.5 untrimmed sigmas at tt, ss_cold and ff_hot is met, with 7.4
+at worst (ff_hot, 1.98 V), against 2.9 at ss_cold with the first sense
+amplifier. The trimmed output keeps less margin than before (6.57 against
+5.35 mV), because the step grew from 9.3 to 10.0 mV and because VOUT at
+100 nA moves by 7 to 10 mV/V with the supply, so a code searched at 1.8 V
+reads up to about 1.8 mV further off at 1.62 V.
 
 The offset bench (bench/offset.sp) holds position 8 at 100 nA, with every
 pixel at 100 nA and code 16, and prints the sense OTA offset (SCAN against
-VREF), the buffer offset (VFB against VLOG) and the level shift (VOUT against
-VFB). Its results over the same 30 samples of run M2 are given below as mean,
-sigma and extremes.
+VREF), the buffer offset (VFB against VLOG), the level shift (VOUT against
+VFB), the shift current over the buffer's bias current and the level shift
+over the shift current. Its results over the same 30 samples of run M4 are
+given below as mean, sigma and extremes.
 
 .. list-table::
    :header-rows: 1
@@ -307,53 +322,53 @@ sigma and extremes.
      - Buffer offset (mV)
      - Level shift (mV)
    * - tt
-     - 0.3, 14.1, -32.0 to 31.9
-     - 0.6, 3.6, -5.6 to 10.3
-     - 279.8, 4.7, 269.5 to 290.6
+     - 0.8, 3.28, -6.8 to 7.2
+     - -4.8, 3.81, -12.5 to 2.8
+     - 301.2, 6.06, 288.9 to 316.0
    * - ss_cold
-     - 7.9, 15.5, -27.5 to 42.8
-     - 0.6, 3.7, -5.6 to 10.4
-     - 237.3, 4.7, 226.9 to 248.0
+     - 0.7, 3.39, -7.2 to 7.2
+     - -3.9, 3.89, -11.6 to 3.9
+     - 257.6, 6.06, 245.2 to 272.5
    * - ff_hot
-     - -8.1, 12.8, -37.4 to 20.6
-     - 0.5, 3.5, -5.6 to 9.8
-     - 330.1, 4.8, 319.9 to 341.2
+     - 1.1, 3.61, -7.2 to 8.8
+     - -6.1, 3.76, -13.7 to 1.4
+     - 349.9, 6.03, 337.8 to 364.8
 
 The offset bench runs at each corner's own supply and temperature (ss_cold at
 -20 C and 1.62 V, ff_hot at 85 C and 1.98 V), not at 27 C. The sense OTA's
-offset moves VLOG, and so VOUT, one for one, and it is the largest part of the
-spread before trim. Its split between the input pair (40/0.35 um) and the
-nfet mirror (1/0.5 um) was not simulated. By area the mirror should carry most
-of it, and its short channel is kept because it holds the mirror pole above
-the sense loop's crossover at 5 uA (design failures, note 1.3). The level shift's sigma of 4.7 mV comes mostly from the bias mirrors
-that copy the shift current.
+offset sigma is 3.28 to 3.61 mV, within the goal of 5 mV and a quarter of the
+first amplifier's 12.8 to 15.5 mV, because its pair is 42 um2 a device in weak
+inversion and its loads carry a third of the pair's transconductance. The
+largest part of the untrimmed spread is now the level shift (sigma 6.1 mV),
+mostly the mismatch of the shift-current mirrors, and the buffer's offset
+(3.8 mV sigma) carries a systematic -4 to -6 mV from its strong-inversion
+mirror. The shift current over the buffer's bias current reads 1.066, 1.098
+and 1.038 at tt, ss_cold and ff_hot, and the level shift over the shift
+current 320.1, 345.3 and 289.1 kohm.
 
 4 Margins
 ---------
 
-The aim of this step was a quarter of each limit as margin at the worst
-corner, where it costs no other row: at least 69 degrees of buffer margin, at
-most 6 mV of trimmed output and at most 4.5 mV of log conformity. The worst
-figures at the locked corners come from the whole sign-off run and are given
-in the README's results table. Over the crossings of run C2 the buffer keeps
-80.6 degrees and log conformity reads at most 3.96 mV, and over the 180 runs
-of M2 the trimmed output is at most 5.35 mV. The buffer now has a Miller
-capacitor of 34 x 34 um (2.3 pF) and a nulling resistor of 38 kOhm, and the
-feedback device of the sense loop is W/L 1000. The attempts that led here are
-recorded in the design failures, sections 1 and 7.
+The worst figures at the locked corners come from the whole sign-off run T1
+and are given in the README's results table, with the project's goals. Over
+the crossings of run C3 the buffer keeps 77.3 degrees, log conformity reads at
+most 4.10 mV and the sense-loop margin at 5 uA at least 63.4 degrees, and over
+the 180 runs of M4 the trimmed output is at most 6.57 mV. The attempts that
+led here are recorded in the design failures, sections 1, 7 and 11.
 
 5 Trim range
 ------------
 
 The level shift is VOUT - VFB = 4 I R (14 + code), where I is the shift
-current copied from the bias core (0.87 uA at tt), R the string unit
-(res_high_po, W 1.41 um, L 10.35 um, about 2.7 kOhm) and 14 units lie between
-VOUT and tap 0. The buffer holds VFB at VLOG. The step is therefore a ratio of
-res_high_po resistors times n UT, as the shift is, and does not follow the
-resistor corner. A trim run at tt without mismatch (`scripts/trim.py` run
-with the sign-off header of tt, its mismatch switch off and the netlists of
-commit a1ede0a, whose string differed only in R0) read 9.29 mV a step, a range
-of -148.7 to +139.4 mV about code 16. R0 moves the whole range and not its
-width. The specification asks for at least plus or minus 120 mV. The
-untrimmed spread of run M2 (-131.6 to +127.9 mV) leaves at least 9.5 mV of
+current copied from the bias core, R the string unit (res_high_po, W 1.41 um,
+L 10.35 um, about 2.7 kOhm) and 14 units lie between VOUT and tap 0. The
+buffer holds VFB at VLOG. The step is therefore a ratio of res_high_po
+resistors times n UT, as the shift is, and does not follow the resistor
+corner. Over the 30 samples of run M4 at tt the span from code 0 to code 31
+is 298.5 to 325.9 mV, 10.04 mV a step on average, which gives a range of about
+-161 to +151 mV about code 16. The step was 9.3 mV with the first buffer.
+The shift current over the buffer's bias current rose from 0.966 to 1.066 at
+tt with the narrower shift-sink units and the new level-shift source, and the
+step with it. The specification asks for at least plus or minus 120 mV. The
+untrimmed spread of run M4 (-110.7 to +130.8 mV) leaves at least 35.3 mV of
 range at each end.

@@ -274,9 +274,8 @@ system time of the command where it was recorded.
    :widths: 6, 54, 20, 10, 10
 
    T1, "`make test`, which runs the unit tests, then `signoff run signoff/core.toml` and `signoff run signoff/poise.toml`", "all rows", fa31d0c, "not recorded, checks 116 s and 1668 s of wall time"
-   CI, "`.ci/run` on a clean clone with an empty HOME, `signoff run` on signoff/poise.toml and signoff/core.toml", "all rows", 4bf2cb2, "1351 s wall on 8 cores"
    R1, "`make records`, which runs `signoff sim signoff/poise.toml model --corner tt,ss_hot` and scripts/records.py on its run folders", "tt, ss_hot", aa37540, "98 min, 49 min wall"
-   M3, "`make mismatch SWEEP_JOBS=1`, which runs `signoff sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j 1`", "tt, ss_cold, ff_hot, 30 samples", 01c4ac2, "145 min wall, one process"
+   M4, "`make mismatch SWEEP_JOBS=7`, which runs `signoff sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j 7`", "tt, ss_cold, ff_hot, 30 samples", 3885cc0, "12950 s, 31 min wall"
 
 Run T1 was made on 2026-12-20 on the circuits described in this datasheet.
 Its signoff/core.toml run read SIGNOFF PASS. Its signoff/poise.toml run met
@@ -291,10 +290,11 @@ bench stopped with an ngspice error instead of failing the row
 model_agreement, because the fit put clog at its 10 pF bound and the model's
 own declaration refused it by rounding. Commit 62c6829 renews the patch and
 declares the model's loop parameters over ten times the fit's range. On
-patched copies the six faults were then caught (README, section 3). Four of the project's goals are missed,
-as listed below. Runs CI, R1 and M3 were made on earlier circuits. Run CI
-gives only the trim rows of section 3.4, and runs R1 and M3 give the records
-of section 7 and the trim figures of sections 3.4 and 6.
+patched copies the six faults were then caught (README, section 3). Four of
+the project's goals are missed, as listed below. Run M4 was made on the same
+circuits as T1 and gives the 30-sample trim figures of sections 3.4 and 6.
+Run R1 was made with the first sense amplifier and gives the records of
+section 7.
 
 The project's goals are held by signoff/poise.toml on top of the
 specification's limits, and a goal still missed stays in signoff/pending.
@@ -382,10 +382,12 @@ in section 6. The figures are listed below.
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"
    :widths: 36, 8, 8, 8, 6, 12, 10, 6
 
-   "Output at 100 nA from 0.9 V after trim, tt, ss_cold and ff_hot at 27 C, 1.62 and 1.98 V, 8 samples", , , 5.35, mV, "at most 8", extracted, CI
-   "Output at 100 nA from 0.9 V before trim, same runs", -124.7, , 127.9, mV, , extracted, CI
-   "Trim span, VOUT at code 31 less code 0 at 1.8 V, 30 samples", 275.9, 288.9, 303.6, mV, , extracted, M3
-   "Trim step, the span over 31 codes", 8.90, 9.32, 9.79, mV, , extracted, M3
+   "Output at 100 nA from 0.9 V after trim, tt, ss_cold and ff_hot at 27 C, 1.62 and 1.98 V, 8 samples", , , 6.46, mV, "at most 8", extracted, T1
+   "Output at 100 nA from 0.9 V before trim, same runs", -99.3, , 120.6, mV, , extracted, T1
+   "Output at 100 nA from 0.9 V after trim, same corners, 30 samples", , , 6.57, mV, , extracted, M4
+   "Trim span, VOUT at code 31 less code 0 at 1.8 V, 30 samples", 292.5, 311.1, 332.4, mV, , extracted, M4
+   "Trim step, the span over 31 codes", 9.43, 10.04, 10.72, mV, , extracted, M4
+   "Trim reach beyond the untrimmed mean, with the row's 8 mV, tt, ss_cold and ff_hot", 7.4, 22.6, , sigmas, "goal at least 4.5", extracted, M4
 
 3.5 Stability, start-up and supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -650,10 +652,10 @@ part at 27 C. The steps are listed below.
    nearer to 0.9 V.
 4. Store the code for TRIM[4:0] and leave ITRIM open.
 
-In the field, position 16 carries only the bias block's keep-alive of 1 to
-2 nA, which keeps VLOG near its 20 nA level during the trim slot so that
+In the field, position 16 carries only the bias block's keep-alive of 1.3 to
+2.1 nA, which keeps VLOG near its 20 nA level during the trim slot so that
 slot 0 starts from a settled loop. The results of the production trim over 30
-mismatch samples (run M3) are listed below, as mean, sigma and extremes before
+mismatch samples (run M4) are listed below, as mean, sigma and extremes before
 trim and the worst after. The range left is the smallest distance over the
 samples from 0.9 V to VOUT at code 0 (below) and at code 31 (above), at
 1.8 V.
@@ -662,29 +664,32 @@ samples from 0.9 V to VOUT at code 0 (below) and at code 31 (above), at
    :header: "Corner", "VDD (V)", "Before trim, mean (mV)", "Sigma (mV)", "Extremes (mV)", "After trim, worst (mV)", "Codes", "Range left below, above (mV)"
    :widths: 10, 8, 13, 10, 17, 13, 10, 19
 
-   tt, 1.62, -7.5, 14.2, -31.1 to 23.5, 5.35, 13 to 19, "122.7, 109.6"
-   tt, 1.98, -6.3, 14.3, -30.1 to 25.0, 4.36, 13 to 19, "122.7, 109.6"
-   ss_cold, 1.62, -108.6, 14.0, -131.6 to -78.2, 5.20, 24 to 30, "226.3, 9.5"
-   ss_cold, 1.98, -107.8, 14.1, -130.9 to -77.1, 4.73, 24 to 30, "226.3, 9.5"
-   ff_hot, 1.62, 94.4, 14.3, 70.2 to 125.9, 5.25, 2 to 8, "18.3, 210.6"
-   ff_hot, 1.98, 96.0, 14.5, 71.6 to 127.9, 4.65, 2 to 8, "18.3, 210.6"
+   tt, 1.62, 7.7, 7.1, -9.0 to 26.2, 6.56, 13 to 17, "140.5, 137.3"
+   tt, 1.98, 10.7, 7.1, -6.0 to 29.2, 5.14, 13 to 17, "140.5, 137.3"
+   ss_cold, 1.62, -93.6, 7.3, -110.7 to -74.7, 6.57, 23 to 27, "245.0, 38.0"
+   ss_cold, 1.98, -91.0, 7.3, -108.1 to -72.1, 6.21, 23 to 27, "245.0, 38.0"
+   ff_hot, 1.62, 109.1, 7.0, 92.8 to 127.2, 6.46, 3 to 6, "35.3, 236.7"
+   ff_hot, 1.98, 112.8, 7.1, 96.6 to 130.8, 5.62, 3 to 6, "35.3, 236.7"
 
-Every one of the 180 runs met the specification's 8 mV, and no sample used an
-end code.
+Every one of the 180 runs met the specification's 8 mV (6.57 mV at worst), and
+no sample used an end code. The reach of the trim beyond the untrimmed mean,
+counting the row's 8 mV, is 22.6, 9.3 and 8.1 untrimmed sigmas at tt, ss_cold
+and ff_hot at 1.62 V (doc/corners.rst, section 3).
 
 The offset testbench of the same run holds position 8 at 100 nA, with every
 pixel at 100 nA and code 16, at each corner's own supply and temperature. Its
 figures over the 30 samples are listed below as mean, sigma and extremes. The
-sense OTA's offset moves VOUT one for one and is the largest part of the spread
-before trim.
+sense OTA's offset moves VOUT one for one. Its sigma of 3.3 to 3.6 mV meets the
+goal of 5 mV, and the level shift (sigma 6.1 mV) is now the largest part of
+the spread before trim.
 
 .. csv-table::
    :header: "Corner", "Sense OTA, SCAN - VREF (mV)", "Buffer, VFB - VLOG (mV)", "Level shift, VOUT - VFB (mV)", "Shift current over buffer bias current", "Level shift over shift current (kohm)"
    :widths: 10, 18, 18, 18, 18, 18
 
-   tt, "0.3, 14.1, -32.0 to 31.9", "0.6, 3.6, -5.6 to 10.3", "279.8, 4.7, 269.5 to 290.6", "0.966, 0.018, 0.938 to 0.996", "322.3, 2.3, 316.9 to 327.5"
-   ss_cold, "7.9, 15.5, -27.5 to 42.8", "0.6, 3.7, -5.6 to 10.4", "237.3, 4.7, 226.9 to 248.0", "0.997, 0.021, 0.963 to 1.034", "345.5, 2.8, 338.6 to 351.9"
-   ff_hot, "-8.1, 12.8, -37.4 to 20.6", "0.5, 3.5, -5.6 to 9.8", "330.1, 4.8, 319.9 to 341.2", "0.946, 0.015, 0.923 to 0.971", "292.8, 1.7, 288.7 to 296.7"
+   tt, "0.8, 3.28, -6.8 to 7.2", "-4.8, 3.81, -12.5 to 2.8", "301.2, 6.06, 288.9 to 316.0", "1.066, 0.012, 1.044 to 1.087", "320.1, 3.4, 312.9 to 327.0"
+   ss_cold, "0.7, 3.39, -7.2 to 7.2", "-3.9, 3.89, -11.6 to 3.9", "257.6, 6.06, 245.2 to 272.5", "1.098, 0.015, 1.072 to 1.123", "345.3, 4.3, 336.3 to 354.0"
+   ff_hot, "1.1, 3.61, -7.2 to 8.8", "-6.1, 3.76, -13.7 to 1.4", "349.9, 6.03, 337.8 to 364.8", "1.038, 0.010, 1.020 to 1.055", "289.1, 2.6, 283.7 to 294.3"
 
 The trim step and span are given in section 3.4. Trim at 27 C does not
 remove the temperature coefficient of VOUT given in section 3.2.

@@ -128,7 +128,7 @@ The noise is an estimate from ngspice's .noise at a held position, integrated fr
 
 The six planted faults were caught, each on a copy of the project. With the select polarity swapped in the slice schematic and in the drawn slice, crosstalk read 294.8 to 299.8 mV (`signoff run signoff/poise.toml --only faults` at commit 3885cc0). With the start-up device of the bias disconnected, start-up read 30 us, the whole window, at every corner (same run). With the token register's asynchronous reset removed, the reset test read 396 unknown or wrong outputs (same run). With the feedback device's n-well tapped to VDD in the layout, LVS failed (run T1). With the feedback device placed as pfet_01v8 in the schematic and the layout alike, the model bench read 22.3 mV against the transistors at tt (`signoff sim signoff/poise.toml model --corner tt` on a patched copy of commit 62c6829), while the patched layout still matched its patched schematic (`signoff run signoff/core.toml --only lvs` on a patched copy of the redrawn core). With the reload of a register that is not one-hot removed, the sequencer bench read 1,970 failed checks (`make sequencer-bench` on a patched copy of commit 62c6829). In run T1 the reload patch did not apply to the sequencer's new reset, and under the feedback-flavour fault the model bench stopped, because the fit put clog at its 10 pF bound, which the model's own declaration then refused by rounding. Commit 62c6829 renews the reload patch and declares the model's loop parameters over ten times the fit's range.
 
-The crossed corners (process against supply, temperature and the passives) and 30 mismatch samples of the trim and of both amplifier offsets are recorded in doc/corners.rst. CROSSMISMATCH
+The crossed corners (process against supply, temperature and the passives) and 30 mismatch samples of the trim and of both amplifier offsets are recorded in doc/corners.rst. Over nine crossings (`make crossings`, run C3 at commit 3885cc0), which now hold ff at 1.62 V and 85 C, no row was missed: the sense-loop margin at 5 uA read 63.4 deg at worst, log conformity 4.10 mV, the buffer margin 77.3 deg and start-up 12.1 us, and the buffer's first stage kept 0.256 V on its tail in the keep-alive slot at ff, 1.62 V, 85 C. Over 30 mismatch samples (`make mismatch`, run M4 at commit 3885cc0) the sense OTA's offset sigma read 3.28, 3.39 and 3.61 mV at tt, ss_cold and ff_hot (goal 5 mV, 14.1 to 15.5 mV with the first amplifier), the untrimmed sigma 7.0 to 7.3 mV, the trim reach beyond the untrimmed mean 22.6, 9.3 and 8.1 sigmas at 1.62 V (goal 4.5, 2.9 at ss_cold before), and the trimmed output at most 6.57 mV over 180 runs.
 
 ## 4 Use
 
@@ -139,7 +139,7 @@ The commands are listed below.
 | `make demo` | scans one frame at the typical corner, prints each position's current, scanned and static output, and plots the frame into build/demo_frame.png |
 | `make test` | builds the netlists, the layout and the co-simulation library, runs the unit tests, and runs `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs the loop, logfit, buffer and startup benches at nine crossed corners (about 50 CPU minutes) |
-| `make mismatch` | runs the production trim and the offset bench with 30 mismatch samples at tt, ss_cold and ff_hot (about 90 CPU minutes) |
+| `make mismatch` | runs the production trim and the offset bench with 30 mismatch samples at tt, ss_cold and ff_hot (about 215 CPU minutes) |
 | `make layout` | draws `scan_core` into build/layout/scan_core.gds |
 | `make records` | fits the model at tt and ss_hot and runs ten seconds of frames on it at each corner (about 100 CPU minutes) |
 | `make plots` | draws the datasheet's curves into doc/ from the run folders named by PLOT_RUNS |
@@ -155,7 +155,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 - The feedback element is pfet_01v8_lvt, not pfet_01v8. With its source and well tied, pfet_01v8 needs 0.46 to 1.00 V of source-gate voltage between 20 nA and 5 uA over corners, which would put VLOG below ground at any line voltage that an nfet_01v8 switch passes at 1.62 V. The low-threshold device has the same oxide, well and connection.
 - The sense OTA runs far faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 60 degrees of margin, and a 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
 - The model's lag is carried by two internal nodes on fixed capacitances (SCAN and VLOG, with the feedback device's EKV law and a limited-sinh amplifier) and not by a single capacitance discharged by a conductance C / tau(I), as the POISE architecture, section 9, plans it. With the first sense amplifier the extracted core passed its final value by about 110 mV at 1 us on a 5 uA to 20 nA step, which a single lag cannot follow: fitted to the small steps it missed the settle sequence by 179 mV, and by less with tau halved, so no bound could tell a model with tau halved (design failures, note 9.1). For small steps the two-node lag reduces to the planned one, and tau(I) is still fitted from small steps at five currents and both large steps. On the records of run T1 the fit put the amplifier's expansion scale at its 10 V ceiling, where the limited sinh is the tanh of a class-A amplifier.
-- TRIMRANGE
+- The trim range is about -161 to +151 mV about code 16 in steps of 10.0 mV (run M4 at tt). The specification asks for at least plus or minus 120 mV, which is met. The plus or minus 140 mV in steps of at most 9 mV of the POISE architecture, section 5, is not met: the step had to grow from 7.8 mV to reach 120 mV upwards, since only 15 steps lie above code 16, and it rose from 9.3 to 10.0 mV with the narrower shift-sink units and the new level-shift source.
 - The sense OTA's output does not reach the ten times its rest current at a 100 mV error that the POISE architecture, section 13.3, names for a class-AB output. Its output copies follow the square of the 0.25 to 0.3 V swing of X and Y and reach about three times their rest current, and the OTA's 3.06 uA tail at tt lies 2 % above the planned 1.5 to 3 uA. The excursion goals are met except as signoff/pending lists.
 - The level-shift source XM10 in `bias` has no filter of its own. A filter at its gate drew its charge from the core's N2 node and held start-up to 19.8 us at ss_cold (design failures, note 11.9), so the level-shift line is filtered once, at the gate of the shift sink in `out_buffer`. The filter on the gate of XM8 and XM9 has its corner near 100 kHz, above the planned 50 kHz, because a filter ahead of an exponential device needs 6.5 time constants to reach 2 % (note 11.10).
 
@@ -165,7 +165,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 - The drawn core adds about 18 mV to the down-step overshoot at tt (6.5 mV on the schematic, 24.5 mV extracted) and about 0.9 us to settling.
 - The operating point of a scanned bench is taken before d_cosim drives any select line, so SCAN starts near 0 V and climbs with pixel 0's 20 nA after SEL0 rises 12 ns later. VOUT stays near its upper limit for about 12 us of that first slot, which the model does not carry, so the model's dynamic comparison leaves the first slot of each run out (design failures, note 9.5). On silicon RST_N holds position 0 from power-up.
 - One sample at 20 nA carries about as much noise as the VOUT step of a 1 % change in current, so a 1 % pulse is read from the mean of several frames.
-- OFFSETPOINT
+- The level shift (sigma 6.1 mV over 30 samples) is now the largest part of the spread before trim, and VOUT at 100 nA moves 7 to 10 mV/V with the supply, so a code searched at 1.8 V reads up to about 1.8 mV further off at 1.62 V and the trimmed output keeps 1.4 mV of its 8 mV limit (6.57 mV at worst).
 
 ## 7 Layout of the project
 
