@@ -291,8 +291,11 @@ model_agreement, because the fit put clog at its 10 pF bound and the model's
 own declaration refused it by rounding. Commit 62c6829 renews the patch and
 declares the model's loop parameters over ten times the fit's range. On
 patched copies the six faults were then caught (README, section 3). Four of
-the project's goals are missed, as listed below. Run M4 was made on the same
-circuits as T1 and gives the 30-sample trim figures of sections 3.4 and 6.
+the project's goals are missed, as listed below. `.ci/run` on a clean clone of commit 65f2c75, with
+an empty HOME and CI=true, exited 0 in 1,911 s on 8 cores with SIGNOFF PASS
+for core.toml and SIGNOFF OPEN for poise.toml (17 of 17 rows, faults 6 of 6,
+the four goals open in signoff/pending), and every figure equal to run T1's.
+Run M4 was made on the same circuits as T1 and gives the 30-sample trim figures of sections 3.4 and 6.
 Run R1 was made with the first sense amplifier and gives the records of
 section 7.
 
