@@ -69,7 +69,7 @@ The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flo
 
 ## 3 Results
 
-The table below holds every row of the specification and the project's own rows and goals, with the figure at each corner. The figures come from run T1, `make test` in the work tree at commit fa31d0c on 2026-12-20 (the unit tests, then `signoff run` on signoff/core.toml and on signoff/poise.toml). In T1 core.toml read SIGNOFF PASS. In poise.toml every locked row was met at every corner, but its spec check read FAIL on the crosstalk row, because a figure of 0.03 mV against a 4 mV limit is taken for one that lost its prefix. Commit 3885cc0 lists that figure as printed, with no change to a circuit or a bench. Four goals are missed and stand in signoff/pending. `.ci/run` on a clean clone of commit 65f2c75 with an empty HOME and CI=true then exited 0 in 1,911 s on 8 cores (CI time 1,908 s, a little over the aim of 30 minutes): 204 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 5 of 5 (6 of 6 with core.toml's), goals 10 of 14 and the other four open in signoff/pending, with every figure equal to run T1's. Commits after 65f2c75 change only the README. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
+The table below holds every row of the specification and the project's own rows and goals, with the figure at each corner. The figures come from run T1, `make test` in the work tree at commit fa31d0c on 2026-12-20 (the unit tests, then `signoff run` on signoff/core.toml and on signoff/poise.toml). In T1 core.toml read SIGNOFF PASS. In poise.toml every locked row was met at every corner, but its spec check read FAIL on the crosstalk row, because a figure of 0.03 mV against a 4 mV limit is taken for one that lost its prefix. Commit 3885cc0 lists that figure as printed, with no change to a circuit or a bench. Four goals are missed and stand in signoff/pending. `.ci/run` on a clean clone of commit 65f2c75 with an empty HOME and CI=true then exited 0 in 1,911 s on 8 cores (CI time 1,908 s, a little over the aim of 30 minutes): 204 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 5 of 5 (6 of 6 with core.toml's), goals 10 of 14 and the other four open in signoff/pending, with every figure equal to run T1's. Commits after 65f2c75 change only the README and the datasheet. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
 
 | Row | Limit or goal | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
