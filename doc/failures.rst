@@ -685,3 +685,33 @@ in the project.
      X, VREF, Y (49.0 and 48.3 fF).
    - Before its schematic hunk was renewed, the feedback_flavour patch
      applied with fuzz to MIP's model line instead of MFB's.
+
+11.14 Fault patches after the sequencer's reset change
+   With the token and HOLD registers moved onto RST_N (note 9.5), the reload
+   patch no longer applied (1 of 2 hunks rejected in run T1, `make test` at
+   commit fa31d0c), so the fault could catch nothing. The token_reset patch
+   was renewed with the change and caught 396 unknown or wrong outputs on a
+   patched copy, and the reload patch was renewed in commit 62c6829 and
+   caught 1,970 failed checks.
+
+11.15 Model refused a fit at the edge of its range
+   Under the feedback_flavour fault the fit put clog at the 10 pF top of its
+   range, and the Verilog-A model, which declared clog up to 10e-12 F,
+   refused the value by rounding ("Parameter clog is out of bounds!"), so the
+   model bench stopped with an ngspice error in run T1, and a crash is no
+   catch. The model now declares each loop parameter over ten times the fit's
+   range, and a patched copy of commit 62c6829 read model_agreement at
+   22.3 mV, a catch.
+
+11.16 Crosstalk taken for a figure without its prefix
+   With the second sense amplifier crosstalk read 0.015 to 0.029 mV, and the
+   sign-off command took that figure against the 4 mV limit for one that had
+   lost its prefix, so run T1 read the row as not measured. The bench lists
+   delta_mv as printed (commit 3885cc0), as the frame bench already did.
+
+11.17 Supply level read in the settle bench's control block
+   The settle bench first read the supply into the const plot with `let
+   const.level = v(vdd)[...]`, which ngspice refused ("vector level is not
+   available"), and every row of the bench read not measured at ss_cold.
+   The deck now writes v(vdd) with the record and scripts/measure.py reads
+   the steady level from it.

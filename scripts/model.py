@@ -44,7 +44,7 @@ FRAME_CURRENTS = [2e-08, 5e-06, 2.89e-08, 3.46e-06, 6.034e-08, 1.657e-06, 1.26e-
 SETTLE_END = 124e-6
 FRAME_END = 384e-6
 
-# sense-loop parameters: start of the fit and the model's declared ranges
+# sense-loop parameters: start and range of the fit, a tenth of the model's declared ranges
 LOOP_START = {"cscan": 0.35e-12, "cfeedback": 0.3e-12, "clog": 0.2e-12, "itail": 2e-6, "vota": 0.1,
               "vexpand": 0.1}
 LOOP_RANGE = {"cscan": (1e-14, 1e-11), "cfeedback": (1e-14, 1e-11), "clog": (1e-14, 1e-11),
