@@ -22,13 +22,7 @@ CLOAD VOUT  0 3p
 VCLK   DCLK 0 pulse(0 {vdd} 2.4975u 5n 5n 2.495u 5u)
 RCLK   DCLK CLK 1k
 
-* RST_N asserted at 10 ns and released at 1 us
-VRESET DRESET 0 pwl(0 {vdd} 10n {vdd} 10.005n 0 1u 0 1.005u {vdd})
-RRESET DRESET RST_N 1k
-RHOLD  DHOLD HOLD 1k
-
-Xsequencer VDD 0 CLK RST_N HOLD FRAME
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 sequencer
+.include scan_reset.spice
 
 * HOLD keeps position 2 from 17.5 us to 267.5 us, and frames start at
 * 337.5 us and 422.5 us, the second of them read

@@ -399,13 +399,10 @@ def slot_starts(table, positions=17):
 def slot_readings(table, offsets=READINGS):
     """(position, start, offset, VOUT) for every offset that lies inside the record.
 
-    The first slot is left out. The run's operating point is taken before
-    the sequencer selects position 0, so SCAN starts near 0 V and the
-    transistors' VLOG at its upper limit, which the model does not carry.
     """
     times, vout = column(table, "time"), column(table, "v(vout)")
     return [(position, start, offset, value_at(times, vout, start + offset))
-            for position, start in slot_starts(table)[1:] for offset in offsets if start + offset <= times[-1]]
+            for position, start in slot_starts(table) for offset in offsets if start + offset <= times[-1]]
 
 
 def dynamic_error(transistor, model, offsets=READINGS, skew=20e-9):

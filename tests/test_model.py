@@ -325,11 +325,22 @@ def test_dynamic_error_in_both_orders():
     assert model.dynamic_error(one, other)[1] == 3
 
 
-def test_dynamic_error_leaves_out_the_first_slot():
-    transistor = scan_record({(0, 2.0): 0.6})
-    size, position, _ = model.dynamic_error(transistor, scan_record({(1, 12.0): 0.001}))
-    assert size == pytest.approx(0.001)
-    assert position == 1
+def test_dynamic_error_counts_the_first_slot():
+    transistor = scan_record({(0, 2.0): 0.006})
+    size, position, offset = model.dynamic_error(transistor, scan_record({(1, 12.0): 0.001}))
+    assert size == pytest.approx(0.006)
+    assert (position, offset) == (0, 2e-6)
+
+
+def test_first_slot_starts_after_the_held_operating_point():
+    # SEL0 is high at the operating point, low for one step and high again,
+    # as in a scanned bench whose reset reaches the token after 3 ns
+    table = scan_record({}, start=0.2e-6)
+    table["v(sel0)"][0], table["v(sel0)"][1] = 1.8, 0.0
+    starts = model.slot_starts(table)
+    assert starts[0][0] == 0
+    assert 0.1e-6 < starts[0][1] <= 0.2e-6
+    assert len(starts) == 4
 
 
 def test_dynamic_error_of_different_slots_fails():
