@@ -765,11 +765,9 @@ follows the open position 16, and the settle sequence alone reads 9.2 mV
 (run T1, tt). The bound of 40 mV was set on the circuit of commit 0f056c0, on
 which the same model with every fitted capacitance halved read 73.0 mV
 (`signoff sim signoff/poise.toml model --corner tt` on a copy). The first
-slot after reset is left out of the comparison. The token and HOLD registers
-now take RST_N itself as their asynchronous reset, but the operating point is
-taken before d_cosim drives SEL0, so the transistors' SCAN starts at 1 mV
-and is still climbing with the pixel's 20 nA at the end of the slot, which
-the model does not carry (POISE design failures, note 9.5).
+slot after reset is compared too, because the scanned testbenches hold SEL0
+high at their operating point, as RST_N holds position 0 from power-up
+(POISE design failures, note 9.5).
 
 The multi-frame records run on the model (`make records`, run R1). Each
 covers ten seconds, 29,411 frames, in which every pixel carries a 1 %

@@ -527,7 +527,7 @@ against their records. Those runs are not kept.
    slot readings against 20 for the model. The threshold is now half the
    highest level of all select lines in the record.
 
-9.5 First slot after reset (open)
+9.5 First slot after reset
    The sequencer in d_cosim drove every select line low until the first
    clock edge at 10 us, so in the scanned decks the transistors' VLOG started
    from its upper limit. VOUT read 1.59 V 12 us into that first slot of
@@ -546,8 +546,19 @@ against their records. Those runs are not kept.
    VOUT stays at 1.605 V (settle bench, ss_cold, commit befc820). In the model
    bench at tt the transistors' VOUT read 1.594 V 12 us into the slot, and
    the dynamic figure with the first slot counted read 655.6 mV, 4 us into
-   it. The dynamic figure still leaves the first slot out. On silicon RST_N
-   holds position 0 from power-up, and the rise of SCAN is part of start-up.
+   it. The dynamic figure left the first slot out. XSPICE solves the
+   operating point before d_cosim posts any output, so a select line forced
+   high in the co-simulated logic still reads 0 V there (a deck of the
+   sequencer alone with SEL0 tied high in its wrapper, tt). The scanned
+   benches now hold SEL0 at VDD through `.ic` for the operating point, as
+   RST_N holds position 0 from power-up on silicon, and assert RST_N at 1 ns.
+   SEL0 then dips for 2.7 ns before the token register drives it, the loop
+   starts settled on pixel 0, and the dynamic figure counts the first slot.
+   In run F1 (`signoff sim signoff/poise.toml model --corner tt` at commit
+   858a29d) the first slot of the settle sequence read 0.9728 V on the
+   transistors against 0.9695 V on the model 1 us in, and both 0.9695 V at
+   12 us. The dynamic figure stayed at 13.5 mV, its largest reading still
+   1 us into a later slot of position 0 in the frame run.
 
 10 Noise testbench
 ------------------

@@ -187,8 +187,8 @@ The figures that the bench prints are listed below.
        model_agreement
    * - dynamic_mv
      - largest difference of VOUT at 1, 2, 4 and 12 us into every slot of
-       both scanned runs, the row model_dynamic and its goal; the first slot
-       of each run is left out (section 4)
+       both scanned runs, the first slot included, the row model_dynamic
+       and its goal
    * - settle_dynamic_mv, frame_dynamic_mv
      - the same for each scanned run, with dynamic_position and dynamic_us
        where the largest lies
@@ -285,14 +285,16 @@ the fitted model. The copy was not kept.
 The copy with halved capacitances was not rerun on the second sense
 amplifier.
 
-In both scanned runs the operating point is taken before d_cosim drives any
-select line, so SCAN starts near 0 V, and the transistors' VLOG at its upper
-limit. The sequencer now selects position 0 12 ns into the run (design
-failures, note 9.5), but SCAN then climbs with pixel 0's 20 nA, and VOUT read
-1.594 V 12 us into that first slot at tt, against 0.951 V static, while the
-model, which does not carry the limit, read 0.951 V (model bench at tt with
-the first sense amplifier, commit befc820). That slot is therefore left out
-of the dynamic figure.
+XSPICE solves the operating point before d_cosim drives any select line, so
+both scanned runs hold SEL0 at VDD through `.ic` for the operating point, as
+RST_N holds position 0 from power-up on silicon. The loop then starts settled
+on pixel 0 in both records, and the first slot is compared with the rest.
+With SEL0 low at the operating point, as before, the transistors' VOUT read
+1.594 V 12 us into the first slot at tt against 0.951 V static (first sense
+amplifier, commit befc820), and the slot was left out (POISE design failures,
+note 9.5). In run F1 (`signoff sim signoff/poise.toml model --corner tt` at
+commit 858a29d) the transistors and the model both read 0.9695 V 12 us
+into the first slot of the settle sequence.
 
 5 Planted fault
 ---------------

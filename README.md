@@ -163,7 +163,6 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 - Four goals are missed and stand in signoff/pending with their attempts: the down-step overshoot (24.5 to 36.4 mV against 20 mV), the pixel node at ss_cold (2.1 mV past its bound), the noise at 20 nA (2.80 and 3.12 times its floor against 2.0) and the supply rejection (32.9 to 39.4 dB against 50 dB). The shift sink's output conductance and the sense OTA's output branches set the rejection, and the level-shift sink, its diode and its filter set most of the noise (design failures, notes 11.6 to 11.8).
 - The drawn core adds about 18 mV to the down-step overshoot at tt (6.5 mV on the schematic in the settle bench of note 11.6, 24.5 mV extracted in run T1) and about 0.9 us to settling (1.43 against 2.29 us).
-- The operating point of a scanned bench is taken before d_cosim drives any select line, so SCAN starts near 0 V and climbs with pixel 0's 20 nA after SEL0 rises 12 ns later. VOUT stays near its upper limit for about 12 us of that first slot, which the model does not carry, so the model's dynamic comparison leaves the first slot of each run out (design failures, note 9.5). On silicon RST_N holds position 0 from power-up.
 - One sample at 20 nA carries about as much noise as the VOUT step of a 1 % change in current, so a 1 % pulse is read from the mean of several frames.
 - The level shift (sigma 6.1 mV over 30 samples of run M4) is now the largest part of the spread before trim, and VOUT at 100 nA moves 7 to 10 mV/V with the supply, so a code searched at 1.8 V reads up to about 1.8 mV further off at 1.62 V and the trimmed output keeps 1.4 mV of its 8 mV limit (6.57 mV at worst).
 
