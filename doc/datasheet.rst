@@ -275,6 +275,7 @@ system time of the command where it was recorded.
 
    T1, "`make test`, which runs the unit tests, then `signoff run signoff/core.toml` and `signoff run signoff/poise.toml`", "all rows", fa31d0c, "not recorded, checks 116 s and 1668 s of wall time"
    R1, "`make records`, which runs `signoff sim signoff/poise.toml model --corner tt,ss_hot` and scripts/records.py on its run folders", "tt, ss_hot", aa37540, "98 min, 49 min wall"
+   K1, "`.ci/run` on a clean clone with an empty HOME, which runs `make test`", "all rows", 6a051e0, "not recorded, CI time 2313 s of wall time"
    M4, "`make mismatch SWEEP_JOBS=7`, which runs `signoff sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j 7`", "tt, ss_cold, ff_hot, 30 samples", 3885cc0, "12950 s, 31 min wall"
 
 Run T1 was made on 2026-12-20 on the circuits described in this datasheet.
@@ -295,6 +296,14 @@ the project's goals are missed, as listed below. `.ci/run` on a clean clone of c
 an empty HOME and CI=true, exited 0 in 1,911 s on 8 cores with SIGNOFF PASS
 for core.toml and SIGNOFF OPEN for poise.toml (17 of 17 rows, faults 6 of 6,
 the four goals open in signoff/pending), and every figure equal to run T1's.
+Run K1 repeated that check on commit 6a051e0, whose scanned testbenches hold
+SEL0 high at their operating point (POISE design failures, note 9.5) and whose
+schematics are redrawn with wires to the same netlists. It exited 0 with 205
+unit tests passed, the same verdicts and every figure equal to run T1's to the
+digits printed here, except the 200 kHz frame, whose figures in section 3.6
+come from K1 (0.66 mV at ff_hot, 0.67 mV in T1), and the trim rows of
+section 3.4, whose samples are other draws in K1 (6.05 mV at worst after
+trim, 6.46 mV in T1).
 Run M4 was made on the same circuits as T1 and gives the 30-sample trim figures of sections 3.4 and 6.
 Run R1 was made with the first sense amplifier and gives the records of
 section 7.
@@ -377,7 +386,10 @@ and the overshoot of the down step is largest at ss_cold and ss_hot (36.4 and
 
 The trim figures are taken at 27 C at tt, ss_cold and ff_hot, each at 1.62 and
 1.98 V, with the mismatch of the kit's models drawn by fixed seeds (sample k
-by seed k, so the row's 8 samples are the first 8 of the 30). Typical values
+by seed k). In run M4 the row's 8 samples were the first 8 of the 30. The
+kit draws mismatch in netlist order, and the schematics redrawn since then
+list their devices in another order, so in run K1 they are other draws
+(POISE design failures, note 11.18). Typical values
 of the 30-sample rows are the mean at tt. The figures of each corner are given
 in section 6. The figures are listed below.
 
@@ -385,8 +397,8 @@ in section 6. The figures are listed below.
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"
    :widths: 36, 8, 8, 8, 6, 12, 10, 6
 
-   "Output at 100 nA from 0.9 V after trim, tt, ss_cold and ff_hot at 27 C, 1.62 and 1.98 V, 8 samples", , , 6.46, mV, "at most 8", extracted, T1
-   "Output at 100 nA from 0.9 V before trim, same runs", -99.3, , 120.6, mV, , extracted, T1
+   "Output at 100 nA from 0.9 V after trim, tt, ss_cold and ff_hot at 27 C, 1.62 and 1.98 V, 8 samples", , , 6.05, mV, "at most 8", extracted, K1
+   "Output at 100 nA from 0.9 V before trim, same runs", -109.7, , 123.7, mV, , extracted, K1
    "Output at 100 nA from 0.9 V after trim, same corners, 30 samples", , , 6.57, mV, , extracted, M4
    "Trim span, VOUT at code 31 less code 0 at 1.8 V, 30 samples", 292.5, 311.1, 332.4, mV, , extracted, M4
    "Trim step, the span over 31 codes", 9.43, 10.04, 10.72, mV, , extracted, M4
@@ -456,9 +468,9 @@ listed below.
    "Scanned frame against static readings, largest slot (rows frame_typical, frame)", 0.015, 0.022, 0.041, mV, "at most 3", extracted, T1
    "Scanned frame, difference in slot 0, which follows the open position 16", 0.011, 0.013, 0.015, mV, , extracted, T1
    "Scanned frame, slot of the largest difference", 1, 1, 1, , , extracted, T1
-   "Frame at 200 kHz against static readings, largest slot (row frame_200k)", 0.30, 0.30, 0.84, mV, "goal at most 3", extracted, T1
-   "Frame at 200 kHz, difference in slot 0", 0.041, 0.127, 0.842, mV, , extracted, T1
-   "Frame at 200 kHz, slot of the largest difference", 0, 1, 1, , , extracted, T1
+   "Frame at 200 kHz against static readings, largest slot (row frame_200k)", 0.30, 0.30, 0.84, mV, "goal at most 3", extracted, K1
+   "Frame at 200 kHz, difference in slot 0", 0.055, 0.121, 0.836, mV, , extracted, K1
+   "Frame at 200 kHz, slot of the largest difference", 0, 1, 1, , , extracted, K1
 
 At 200 kHz the largest difference lies in slot 0 at ss_hot and ff_hot, where
 VOUT comes from the keep-alive level of the open position 16, and in slot 1

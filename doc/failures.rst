@@ -726,3 +726,17 @@ in the project.
    available"), and every row of the bench read not measured at ss_cold.
    The deck now writes v(vdd) with the record and scripts/measure.py reads
    the steady level from it.
+
+11.18 Trim samples moved with the redrawn schematics
+   The schematics of `bias`, `out_buffer` and the steering slice, array and
+   core were redrawn with wires to the same netlists (the element lines of
+   every subcircuit compared equal as sets). The trim rows of run K1 then
+   read other figures than run T1, for example 4.64 mV at worst after trim
+   at tt against 6.17 mV. The netlister writes the devices in the order of
+   the schematic file, and the kit draws each device's mismatch in netlist
+   order, so sample k by seed k falls on other devices. The trim bench at tt
+   on commit dc8ff1e, before the redraw, read T1's 6.17 mV again (`signoff
+   sim signoff/poise.toml trim --corner tt`). The samples are as valid as
+   before, but figures of a mismatch run hold only for the netlists they ran
+   on, so the datasheet gives the row from K1 and run M4 stays a record of
+   commit 3885cc0.

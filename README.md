@@ -69,22 +69,22 @@ The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flo
 
 ## 3 Results
 
-The table below holds every row of the specification and the project's own rows and goals, with the figure at each corner. The figures come from run T1, `make test` in the work tree at commit fa31d0c on 2026-12-20 (the unit tests, then `signoff run` on signoff/core.toml and on signoff/poise.toml). In T1 core.toml read SIGNOFF PASS. In poise.toml every locked row was met at every corner, but its spec check read FAIL on the crosstalk row, because a figure of 0.03 mV against a 4 mV limit is taken for one that lost its prefix. Commit 3885cc0 lists that figure as printed, with no change to a circuit or a bench. Four goals are missed and stand in signoff/pending. `.ci/run` on a clean clone of commit 65f2c75 with an empty HOME and CI=true then exited 0 in 1,911 s on 8 cores (CI time 1,908 s, a little over the aim of 30 minutes): 204 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 5 of 5 (6 of 6 with core.toml's), goals 10 of 14 and the other four open in signoff/pending, with every figure equal to run T1's. Commits after 65f2c75 change only the README and the datasheet. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
+The table below holds every row of the specification and the project's own rows and goals, with the figure at each corner. The figures come from run T1, `make test` in the work tree at commit fa31d0c on 2026-12-20 (the unit tests, then `signoff run` on signoff/core.toml and on signoff/poise.toml). In T1 core.toml read SIGNOFF PASS. In poise.toml every locked row was met at every corner, but its spec check read FAIL on the crosstalk row, because a figure of 0.03 mV against a 4 mV limit is taken for one that lost its prefix. Commit 3885cc0 lists that figure as printed, with no change to a circuit or a bench. Four goals are missed and stand in signoff/pending. `.ci/run` on a clean clone of commit 65f2c75 with an empty HOME and CI=true then exited 0 in 1,911 s on 8 cores (CI time 1,908 s, a little over the aim of 30 minutes): 204 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 5 of 5 (6 of 6 with core.toml's), goals 10 of 14 and the other four open in signoff/pending, with every figure equal to run T1's. Run K1, `.ci/run` on a clean clone of commit 6a051e0 with an empty HOME, exited 0 with a CI time of 2,313 s on 8 cores, over the aim of 30 minutes: 205 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 6 of 6 and goals 10 of 14. That commit holds SEL0 high at the operating point of the scanned benches, so that the model's dynamic comparison counts the first slot (design failures, note 9.5), and redraws the schematics of `bias`, `out_buffer`, the steering slice and array and `scan_core` with wires, to the same netlists. Every figure of K1 equals run T1's to the digits printed here, except the 200 kHz frame and the two trim rows, which the table gives from K1. The redrawn schematics list their devices in another order, and the kit draws mismatch in netlist order, so the trim row's 8 samples are other draws than in T1 (design failures, note 11.18). Commits after 6a051e0 change only the README and the datasheet. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
 
 | Row | Limit or goal | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
 | Settling, 5 uA to 20 nA and back, to 3 mV (us) | at most 12, stretch 8, goal 3.5 | 2.29 | 2.55 | 3.15 | 2.55 | met | extracted core |
 | Log conformity, 20 nA to 5 uA (mV) | at most 6, goal 4.5 | 3.20 | 3.66 | 3.07 | 2.90 | met | extracted core |
 | Crosstalk at 85 C, scanned, 12 us into the slot (mV) | at most 4, stretch 2 | 0.024 | | 0.029 | 0.015 | met | extracted core |
-| Output at 100 nA after trim, 27 C, 1.62 and 1.98 V, 8 mismatch samples (mV) | at most 8 | 6.17 | 6.24 | | 6.46 | met | extracted core |
-| Output at 100 nA before trim, same runs (mV) | printed | 2.2 to 18.6 | -99.3 to -82.9 | | 103.7 to 120.6 | printed | extracted core |
+| Output at 100 nA after trim, 27 C, 1.62 and 1.98 V, 8 mismatch samples (mV), run K1 | at most 8 | 4.64 | 6.05 | | 5.85 | met | extracted core |
+| Output at 100 nA before trim, same runs (mV), run K1 | printed | -8.0 to 21.8 | -109.7 to -79.7 | | 93.7 to 123.7 | printed | extracted core |
 | Supply current while scanning (uA) | at most 120, goal 60 | 30.7 | | | | met | extracted core |
 | Sense-loop phase margin at 20 nA (deg) | at least 50, goal 62.5 | 76.8 | 74.8 | 77.6 | 79.7 | met | extracted core |
 | Sense-loop phase margin at 5 uA (deg) | at least 50, goal 62.5 | 63.6 | 69.8 | 66.1 | 65.3 | met | extracted core |
 | Buffer phase margin into 3 pF (deg) | at least 55 | 87.6 | 90.8 | 87.4 | 81.9 | met | schematic |
 | Bias start-up after a supply ramp, on the filtered IBUF line (us) | at most 20 | 10.2 | 13.3 | 11.6 | 7.5 | met | schematic |
 | Scanned frame against held pixels (mV) | at most 3 | 0.022 | 0.041 | 0.031 | 0.015 | met | extracted core |
-| Scanned frame at 200 kHz, 4.5 us into each 5 us slot (mV) | goal 3 | 0.30 | 0.44 | 0.84 | 0.67 | met | extracted core |
+| Scanned frame at 200 kHz, 4.5 us into each 5 us slot (mV), run K1 | goal 3 | 0.30 | 0.44 | 0.84 | 0.66 | met | extracted core |
 | SCAN peak over both steps (V) | goal 0.80 | 0.769 | 0.753 | 0.791 | 0.783 | met | extracted core |
 | Up step, room under the new pixel node's bound (mV) | goal at least 0 | 46.3 | -2.1 | 11.1 | 48.1 | missed at ss_cold | extracted core |
 | Down step, SCAN lowest (V) | goal 0.40 | 0.537 | 0.538 | 0.525 | 0.530 | met | extracted core |
