@@ -397,9 +397,7 @@ def slot_starts(table, positions=17):
 
 
 def slot_readings(table, offsets=READINGS):
-    """(position, start, offset, VOUT) for every offset that lies inside the record.
-
-    """
+    """(position, start, offset, VOUT) for every offset that lies inside the record."""
     times, vout = column(table, "time"), column(table, "v(vout)")
     return [(position, start, offset, value_at(times, vout, start + offset))
             for position, start in slot_starts(table) for offset in offsets if start + offset <= times[-1]]
