@@ -276,6 +276,7 @@ system time of the command where it was recorded.
    T1, "`make test`, which runs the unit tests, then `signoff run signoff/core.toml` and `signoff run signoff/poise.toml`", "all rows", fa31d0c, "not recorded, checks 116 s and 1668 s of wall time"
    R1, "`make records`, which runs `signoff sim signoff/poise.toml model --corner tt,ss_hot` and scripts/records.py on its run folders", "tt, ss_hot", aa37540, "98 min, 49 min wall"
    K1, "`.ci/run` on a clean clone with an empty HOME, which runs `make test`", "all rows", 6a051e0, "not recorded, CI time 2313 s of wall time"
+   K2, "the same as K1", "all rows", 58ac56f, "not recorded, CI time 1821 s of wall time"
    M4, "`make mismatch SWEEP_JOBS=7`, which runs `signoff sim sweeps/mismatch.toml trim offset --corner tt,ss_cold,ff_hot --samples 30 -j 7`", "tt, ss_cold, ff_hot, 30 samples", 3885cc0, "12950 s, 31 min wall"
 
 Run T1 was made on 2026-12-20 on the circuits described in this datasheet.
@@ -303,7 +304,8 @@ unit tests passed, the same verdicts and every figure equal to run T1's to the
 digits printed here, except the 200 kHz frame, whose figures in section 3.6
 come from K1 (0.66 mV at ff_hot, 0.67 mV in T1), and the trim rows of
 section 3.4, whose samples are other draws in K1 (6.05 mV at worst after
-trim, 6.46 mV in T1).
+trim, 6.46 mV in T1). Run K2 on commit 58ac56f read every figure equal to
+K1's.
 Run M4 was made on the same circuits as T1 and gives the 30-sample trim figures of sections 3.4 and 6.
 Run R1 was made with the first sense amplifier and gives the records of
 section 7.

@@ -69,7 +69,7 @@ The sequencer is routed by the stock OpenROAD flow on sky130hd (`make flow`, flo
 
 ## 3 Results
 
-The table below holds every row of the specification and the project's own rows and goals, with the figure at each corner. The figures come from run T1, `make test` in the work tree at commit fa31d0c on 2026-12-20 (the unit tests, then `signoff run` on signoff/core.toml and on signoff/poise.toml). In T1 core.toml read SIGNOFF PASS. In poise.toml every locked row was met at every corner, but its spec check read FAIL on the crosstalk row, because a figure of 0.03 mV against a 4 mV limit is taken for one that lost its prefix. Commit 3885cc0 lists that figure as printed, with no change to a circuit or a bench. Four goals are missed and stand in signoff/pending. `.ci/run` on a clean clone of commit 65f2c75 with an empty HOME and CI=true then exited 0 in 1,911 s on 8 cores (CI time 1,908 s, a little over the aim of 30 minutes): 204 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 5 of 5 (6 of 6 with core.toml's), goals 10 of 14 and the other four open in signoff/pending, with every figure equal to run T1's. Run K1, `.ci/run` on a clean clone of commit 6a051e0 with an empty HOME, exited 0 with a CI time of 2,313 s on 8 cores, over the aim of 30 minutes: 205 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 6 of 6 and goals 10 of 14. That commit holds SEL0 high at the operating point of the scanned benches, so that the model's dynamic comparison counts the first slot (design failures, note 9.5), and redraws the schematics of `bias`, `out_buffer`, the steering slice and array and `scan_core` with wires, to the same netlists. Every figure of K1 equals run T1's to the digits printed here, except the 200 kHz frame and the two trim rows, which the table gives from K1. The redrawn schematics list their devices in another order, and the kit draws mismatch in netlist order, so the trim row's 8 samples are other draws than in T1 (design failures, note 11.18). Commits after 6a051e0 change only the README and the datasheet. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
+The table below holds every row of the specification and the project's own rows and goals, with the figure at each corner. The figures come from run T1, `make test` in the work tree at commit fa31d0c on 2026-12-20 (the unit tests, then `signoff run` on signoff/core.toml and on signoff/poise.toml). In T1 core.toml read SIGNOFF PASS. In poise.toml every locked row was met at every corner, but its spec check read FAIL on the crosstalk row, because a figure of 0.03 mV against a 4 mV limit is taken for one that lost its prefix. Commit 3885cc0 lists that figure as printed, with no change to a circuit or a bench. Four goals are missed and stand in signoff/pending. `.ci/run` on a clean clone of commit 65f2c75 with an empty HOME and CI=true then exited 0 in 1,911 s on 8 cores (CI time 1,908 s, a little over the aim of 30 minutes): 204 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 5 of 5 (6 of 6 with core.toml's), goals 10 of 14 and the other four open in signoff/pending, with every figure equal to run T1's. Run K1, `.ci/run` on a clean clone of commit 6a051e0 with an empty HOME, exited 0 with a CI time of 2,313 s on 8 cores, over the aim of 30 minutes: 205 unit tests passed, core.toml read SIGNOFF PASS, and poise.toml read SIGNOFF OPEN with 17 of 17 rows met, faults 6 of 6 and goals 10 of 14. That commit holds SEL0 high at the operating point of the scanned benches, so that the model's dynamic comparison counts the first slot (design failures, note 9.5), and redraws the schematics of `bias`, `out_buffer`, the steering slice and array and `scan_core` with wires, to the same netlists. Every figure of K1 equals run T1's to the digits printed here, except the 200 kHz frame and the two trim rows, which the table gives from K1. The redrawn schematics list their devices in another order, and the kit draws mismatch in netlist order, so the trim row's 8 samples are other draws than in T1 (design failures, note 11.18). Run K2, the same on commit 58ac56f, which adds the K1 records to the documents and puts a docstring on one line, exited 0 with a CI time of 1,821 s, the same verdicts and every figure equal to K1's. The lock check reads N/A in a clone that has no shared folder beside it, and PASS in K1, which had. Commits after 58ac56f change only the README and the datasheet. In every whole-circuit bench `scan_core` is the netlist extracted from its layout (capacitance only), and `out_buffer` and `bias` are schematics with junction areas. The sign-off command's own table words every row as met "on the schematic", although its run folders hold the extracted core.
 
 | Row | Limit or goal | tt | ss_cold | ss_hot | ff_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
