@@ -388,7 +388,10 @@ and the overshoot of the down step is largest at ss_cold and ss_hot (36.4 and
 
 The trim figures are taken at 27 C at tt, ss_cold and ff_hot, each at 1.62 and
 1.98 V, with the mismatch of the kit's models drawn by fixed seeds (sample k
-by seed k). In run M4 the row's 8 samples were the first 8 of the 30. The
+by seed k). The trim covers these process corners only: at the kit's skewed
+fs corner VOUT at 100 nA lies beyond the reach of code 0, and at sf some
+mismatch samples lie beyond code 31, so the trim fails the 8 mV limit there.
+In run M4 the row's 8 samples were the first 8 of the 30. The
 kit draws mismatch in netlist order, and the schematics redrawn since then
 list their devices in another order, so in run K1 they are other draws
 (POISE design failures, note 11.18). Typical values
@@ -1000,6 +1003,8 @@ be read against the noise of the mean of 30 frames.
   120 mV, but not the plus or minus 140 mV in steps of at most 9 mV of the
   POISE architecture, section 5. Only 15 steps lie above code 16, so the step
   had to grow to reach 120 mV upwards.
+- The trim fails the 8 mV limit at the kit's skewed fs corner, and for some
+  mismatch samples at sf (section 3.4).
 - The feedback element is pfet_01v8_lvt and not the specification's
   pfet_01v8. With its source and well tied, pfet_01v8 needs 0.46 to 1.00 V of
   source-gate voltage between 20 nA and 5 uA over the corners (POISE
@@ -1009,10 +1014,10 @@ be read against the noise of the mean of 30 frames.
 - The sense OTA runs far faster than the input pole at 20 nA, not near it as
   the specification words it. C_FF from VLOG to SCAN adds a zero to the
   loop's feedback factor, so the fast OTA keeps more than 60 degrees of
-  margin and a 5 uA to 20 nA step settles with the time constant C_FF / g_s.
-  With the OTA near the input pole the same step took 10 to 13 us at ss_hot
-  by hand calculation (POISE design review, finding 1), against the 12 us
-  limit.
+  margin at 20 nA and at 5 uA, and less between them on the extracted core.
+  A 5 uA to 20 nA step settles with the time constant C_FF / g_s. With the
+  OTA near the input pole the same step took 10 to 13 us at ss_hot by hand
+  calculation (POISE design review, finding 1), against the 12 us limit.
 - SCAN carries far more extracted wiring and well capacitance (section 8)
   than the 20 fF budgeted for wiring in the POISE architecture, section 4.
   Extraction is capacitance only.

@@ -481,3 +481,23 @@ run T1 (`make test` at commit fa31d0c, README, section 3).
        extracted capacitance.
      - SCAN's extracted capacitance (173.3 fF, README, section 2); the noise
        bench
+
+7 Reading of the documents
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 37
+     - The trim read as covering fs and sf, and the 60-degree sense-loop
+       margin as holding at every current.
+     - minor
+     - README and datasheet name both trim failures and the margin's two
+       currents.
+     - none; documents only

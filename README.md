@@ -153,7 +153,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 ## 5 Departures from the specification
 
 - The feedback element is pfet_01v8_lvt, not pfet_01v8. With its source and well tied, pfet_01v8 needs 0.46 to 1.00 V of source-gate voltage between 20 nA and 5 uA over corners, which would put VLOG below ground at any line voltage that an nfet_01v8 switch passes at 1.62 V. The low-threshold device has the same oxide, well and connection.
-- The sense OTA runs far faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 60 degrees of margin, and a 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
+- The sense OTA runs far faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 60 degrees of margin at 20 nA and at 5 uA, and less between them on the extracted core. A 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
 - The model's lag is carried by two internal nodes on fixed capacitances (SCAN and VLOG, with the feedback device's EKV law and a limited-sinh amplifier) and not by a single capacitance discharged by a conductance C / tau(I), as the POISE architecture, section 9, plans it. With the first sense amplifier the extracted core passed its final value by about 110 mV at 1 us on a 5 uA to 20 nA step, which a single lag cannot follow: fitted to the small steps it missed the settle sequence by 179 mV, and by less with tau halved, so no bound could tell a model with tau halved (design failures, note 9.1). For small steps the two-node lag reduces to the planned one, and tau(I) is still fitted from small steps at five currents and both large steps. On the records of run T1 the fit put the amplifier's expansion scale at its 10 V ceiling, where the limited sinh is the tanh of a class-A amplifier.
 - The trim range is about -161 to +151 mV about code 16 in steps of 10.0 mV (run M4 at tt, doc/corners.rst). The specification asks for at least plus or minus 120 mV, which is met. The plus or minus 140 mV in steps of at most 9 mV of the POISE architecture, section 5, is not met: the step had to grow from 7.8 mV to reach 120 mV upwards, since only 15 steps lie above code 16, and it rose from 9.3 to 10.0 mV with the narrower shift-sink units and the new level-shift source.
 - The sense OTA's output does not reach the ten times its rest current at a 100 mV error that the POISE architecture, section 13.3, names for a class-AB output. Its output copies follow the square of the 0.25 to 0.3 V swing of X and Y and reach about three times their rest current, and the OTA's 3.06 uA tail at tt (operating point on the schematic of commit 8f3eccd) lies 2 % above the planned 1.5 to 3 uA. The excursion goals are met except as signoff/pending lists.
@@ -163,6 +163,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 - Four goals are missed and stand in signoff/pending with their attempts: the down-step overshoot (24.5 to 36.4 mV against 20 mV), the pixel node at ss_cold (2.1 mV past its bound), the noise at 20 nA (2.80 and 3.12 times its floor against 2.0) and the supply rejection (32.9 to 39.4 dB against 50 dB). The shift sink's output conductance and the sense OTA's output branches set the rejection, and the level-shift sink, its diode and its filter set most of the noise (design failures, notes 11.6 to 11.8).
 - The drawn core adds about 18 mV to the down-step overshoot at tt (6.5 mV on the schematic in the settle bench of note 11.6, 24.5 mV extracted in run T1) and about 0.9 us to settling (1.43 against 2.29 us).
+- The trim fails the 8 mV limit at the kit's skewed fs corner, and for some mismatch samples at sf (datasheet, section 3.4).
 - One sample at 20 nA carries about as much noise as the VOUT step of a 1 % change in current, so a 1 % pulse is read from the mean of several frames.
 - The level shift (sigma 6.1 mV over 30 samples of run M4) is now the largest part of the spread before trim, and VOUT at 100 nA moves 7 to 10 mV/V with the supply, so a code searched at 1.8 V reads up to about 1.8 mV further off at 1.62 V and the trimmed output keeps 1.4 mV of its 8 mV limit (6.57 mV at worst).
 
