@@ -1014,10 +1014,11 @@ be read against the noise of the mean of 30 frames.
 - The sense OTA runs far faster than the input pole at 20 nA, not near it as
   the specification words it. C_FF from VLOG to SCAN adds a zero to the
   loop's feedback factor, so the fast OTA keeps more than 60 degrees of
-  margin at 20 nA and at 5 uA, and less between them on the extracted core.
-  A 5 uA to 20 nA step settles with the time constant C_FF / g_s. With the
-  OTA near the input pole the same step took 10 to 13 us at ss_hot by hand
-  calculation (POISE design review, finding 1), against the 12 us limit.
+  margin at 20 nA and at 5 uA (run T1, section 3.5), and less between them
+  on the extracted core. A 5 uA to 20 nA step settles with the time constant
+  C_FF / g_s. With the OTA near the input pole the same step took 10 to 13 us
+  at ss_hot by hand calculation (POISE design review, finding 1), against the
+  12 us limit.
 - SCAN carries far more extracted wiring and well capacitance (section 8)
   than the 20 fF budgeted for wiring in the POISE architecture, section 4.
   Extraction is capacitance only.

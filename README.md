@@ -153,7 +153,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 ## 5 Departures from the specification
 
 - The feedback element is pfet_01v8_lvt, not pfet_01v8. With its source and well tied, pfet_01v8 needs 0.46 to 1.00 V of source-gate voltage between 20 nA and 5 uA over corners, which would put VLOG below ground at any line voltage that an nfet_01v8 switch passes at 1.62 V. The low-threshold device has the same oxide, well and connection.
-- The sense OTA runs far faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 60 degrees of margin at 20 nA and at 5 uA, and less between them on the extracted core. A 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
+- The sense OTA runs far faster than the input pole at 20 nA, not near it. A capacitor C_FF from VLOG to SCAN adds a zero to the loop's feedback factor, so the fast OTA keeps more than 60 degrees of margin at 20 nA and at 5 uA (run T1, section 3), and less between them on the extracted core. A 5 uA to 20 nA step settles with the time constant C_FF/g_s. With the OTA near the input pole the same step took 10 to 13 us at ss_hot by hand calculation, against the 12 us limit.
 - The model's lag is carried by two internal nodes on fixed capacitances (SCAN and VLOG, with the feedback device's EKV law and a limited-sinh amplifier) and not by a single capacitance discharged by a conductance C / tau(I), as the POISE architecture, section 9, plans it. With the first sense amplifier the extracted core passed its final value by about 110 mV at 1 us on a 5 uA to 20 nA step, which a single lag cannot follow: fitted to the small steps it missed the settle sequence by 179 mV, and by less with tau halved, so no bound could tell a model with tau halved (design failures, note 9.1). For small steps the two-node lag reduces to the planned one, and tau(I) is still fitted from small steps at five currents and both large steps. On the records of run T1 the fit put the amplifier's expansion scale at its 10 V ceiling, where the limited sinh is the tanh of a class-A amplifier.
 - The trim range is about -161 to +151 mV about code 16 in steps of 10.0 mV (run M4 at tt, doc/corners.rst). The specification asks for at least plus or minus 120 mV, which is met. The plus or minus 140 mV in steps of at most 9 mV of the POISE architecture, section 5, is not met: the step had to grow from 7.8 mV to reach 120 mV upwards, since only 15 steps lie above code 16, and it rose from 9.3 to 10.0 mV with the narrower shift-sink units and the new level-shift source.
 - The sense OTA's output does not reach the ten times its rest current at a 100 mV error that the POISE architecture, section 13.3, names for a class-AB output. Its output copies follow the square of the 0.25 to 0.3 V swing of X and Y and reach about three times their rest current, and the OTA's 3.06 uA tail at tt (operating point on the schematic of commit 8f3eccd) lies 2 % above the planned 1.5 to 3 uA. The excursion goals are met except as signoff/pending lists.
